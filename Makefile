@@ -1,0 +1,69 @@
+# ============================================================================
+# Makefile  build, benches and tests of the ringamp filter
+# ============================================================================
+
+CONFIG  := signoff/filter.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SIGNOFF := signoff
+
+.PHONY: all build function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+
+all: function
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+build: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Benches while designing
+# ----------------------------------------------------------------------------
+
+function: build
+	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+capacitors:
+	$(PYTHON) model/capacitors.py --check
+
+# Block benches, not rows: the ringamp in its feedback networks and the
+# switch on-resistance, each at the locked extremes.
+ringamp tgate clkgen refgen: build
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
+	done
+
+sequencer: build
+	$(SIGNOFF) sim $(CONFIG) sequencer_cosim --corner ss_cold
+
+# self-checking RTL bench, the sign-off's sequencer_sim command
+sequencer_sim: build/sequencer_tb.vvp
+	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: build capacitors signoff pending unit
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py  waveform measurements for the filter benches
+# ============================================================================
+
+import argparse
+import io
+import math
+import sys
+import warnings
+from fractions import Fraction
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Tone(NamedTuple):
+    amplitude: float
+    phase: float
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+class Table:
+    """Columns of one wrdata table, the first of which is time."""
+
+    def __init__(self, path, names, data):
+        self.path = path
+        self.names = names
+        self.data = data
+
+    @property
+    def time(self):
+        return self.data[:, 0]
+
+    def __len__(self):
+        return self.data.shape[0]
+
+    def __contains__(self, name):
+        return name in self.names
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise MeasureError(f"{self.path}: no column {name} (columns: {' '.join(self.names)})")
+        return self.data[:, self.names.index(name)]
+
+
+def read_table(path, columns=(), min_rows=2):
+    """Read a table that ngspice wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    text = path.read_text(errors="replace")
+    lines = text.splitlines()
+    header = next((index for index, line in enumerate(lines) if line.split()), None)
+    if header is None:
+        raise MeasureError(f"{path}: empty table")
+
+    names = lines[header].split()
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line is not a header of vector names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
+
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(io.StringIO(text), skiprows=header + 1, comments=None, ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.size and (data.shape[1] != len(names) or not np.all(np.isfinite(data))):
+        _locate_bad_entry(path, names, lines, header)
+    rows = data.shape[0] if data.size else 0
+
+    if rows < min_rows:
+        raise MeasureError(f"{path}: {rows} rows, at least {min_rows} needed")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: column {names[0]} goes backwards")
+
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {' '.join(missing)} (columns: {' '.join(names)})")
+    return Table(path, names, data)
+
+
+def _locate_bad_entry(path, names, lines, header):
+    for number, line in enumerate(lines[header + 1:], header + 2):
+        fields = line.split()
+        if fields and len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} entries, the header names {len(names)}")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {field!r} in column {name} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {field} in column {name}")
+    raise MeasureError(f"{path}: unreadable table")
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _waveform(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if len(time) < 2:
+        raise MeasureError("a waveform needs at least two points")
+    return time, values
+
+
+def _window(time, values, start, stop):
+    """The points strictly inside (start, stop), with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s is not inside {time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return np.concatenate(([start], time[inside], [stop])), np.concatenate(([ends[0]], values[inside], [ends[1]]))
+
+
+# ----------------------------------------------------------------------------
+# Time domain
+# ----------------------------------------------------------------------------
+
+def edge_times(time, values, threshold, direction="rise"):
+    """Interpolated times at which the waveform crosses threshold in one direction."""
+    time, values = _waveform(time, values)
+    before, after = values[:-1], values[1:]
+    if direction == "rise":
+        hits = (before < threshold) & (after >= threshold)
+    elif direction == "fall":
+        hits = (before > threshold) & (after <= threshold)
+    else:
+        raise MeasureError(f"direction {direction!r} is neither rise nor fall")
+    index = np.flatnonzero(hits)
+    step = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    return time[index] + (threshold - values[index]) * step
+
+
+def sample(time, values, instants):
+    """Linearly interpolated values at the given instants."""
+    time, values = _waveform(time, values)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"an instant lies outside the waveform's {time[0]:g} s to {time[-1]:g} s")
+    return np.interp(instants, time, values)
+
+
+def settling_times(time, values, starts, ends, tolerance):
+    """For each phase, time from its start until the waveform last leaves the band of
+    +-tolerance around its value at the phase's end."""
+    time, values = _waveform(time, values)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    ends = np.atleast_1d(np.asarray(ends, dtype=float))
+    if starts.shape != ends.shape:
+        raise MeasureError(f"{starts.size} phase starts and {ends.size} phase ends")
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance {tolerance:g} must be positive")
+
+    result = np.empty(starts.size)
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        window_time, window_values = _window(time, values, start, end)
+        final = window_values[-1]
+        outside = np.flatnonzero(np.abs(window_values - final) > tolerance)
+        if outside.size == 0:
+            result[index] = 0.0
+            continue
+
+        # The last point is the final value itself, so a later point always exists.
+        last = outside[-1]
+        edge = final + math.copysign(tolerance, window_values[last] - final)
+        slope = (window_time[last + 1] - window_time[last]) / (window_values[last + 1] - window_values[last])
+        result[index] = window_time[last] + (edge - window_values[last]) * slope - start
+    return result
+
+
+def worst_settling_time(time, values, starts, ends, tolerance):
+    if len(np.atleast_1d(starts)) == 0:
+        raise MeasureError("no phases to judge settling over")
+    return float(np.max(settling_times(time, values, starts, ends, tolerance)))
+
+
+def ripple(time, values, start, stop):
+    """Peak-to-peak over the window."""
+    time, values = _waveform(time, values)
+    _, window_values = _window(time, values, start, stop)
+    return float(window_values.max() - window_values.min())
+
+
+def average(time, values, period, start, periods=None):
+    """Trapezoidal mean over a whole number of periods from start (supply current)."""
+    time, values = _waveform(time, values)
+    if period <= 0:
+        raise MeasureError(f"period {period:g} must be positive")
+    if periods is None:
+        periods = math.floor((time[-1] - start) / period * (1 + 1e-12))
+    if periods < 1:
+        raise MeasureError(f"less than one period of {period:g} s after {start:g} s")
+    stop = start + periods * period
+    if stop > time[-1] + 1e-9 * period:
+        raise MeasureError(f"{periods} periods from {start:g} s run past the waveform's end at {time[-1]:g} s")
+    window_time, window_values = _window(time, values, start, min(stop, time[-1]))
+    area = np.sum((window_values[1:] + window_values[:-1]) * np.diff(window_time)) / 2
+    return float(area / (periods * period))
+
+
+# ----------------------------------------------------------------------------
+# Sampled sequences
+# ----------------------------------------------------------------------------
+
+def whole_periods(count, frequency, sample_rate):
+    """The largest number of samples, up to count, that spans whole periods."""
+    if sample_rate <= 0 or not 0 < frequency < sample_rate / 2:
+        raise MeasureError(f"frequency {frequency:g} Hz is not between 0 and half the sample rate {sample_rate:g} Hz")
+    if count < 2:
+        raise MeasureError(f"{count} samples are too few for a tone")
+    ratio = frequency / sample_rate
+    fraction = Fraction(ratio).limit_denominator(max(count, 1))
+
+    # Accept a phase drift of under 1e-7 cycles over the sequence, far below any leakage that matters.
+    if abs(float(fraction) - ratio) * count > 1e-7:
+        raise MeasureError(f"{count} samples at {sample_rate:g} Hz hold no whole number of periods of {frequency:g} Hz")
+    return count // fraction.denominator * fraction.denominator
+
+
+def dft(sequence, frequency, sample_rate):
+    """Amplitude and phase (cosine reference, first sample at zero) of one tone,
+    over the leading samples that span whole periods."""
+    sequence = np.asarray(sequence, dtype=float)
+    length = whole_periods(sequence.size, frequency, sample_rate)
+    return _tone(sequence[:length], frequency, sample_rate)
+
+
+def _tone(sequence, frequency, sample_rate):
+    turns = np.arange(sequence.size) * (frequency / sample_rate)
+    total = np.sum(sequence * np.exp(-2j * np.pi * turns))
+    return Tone(2 * abs(total) / sequence.size, float(np.angle(total)))
+
+
+def gain_db(output_tone, input_tone):
+    """Gain of output over input in dB, each a Tone from dft."""
+    if input_tone.amplitude <= 0 or output_tone.amplitude <= 0:
+        raise MeasureError(f"no tone to compare: output {output_tone.amplitude:g}, input {input_tone.amplitude:g}")
+    return 20 * math.log10(output_tone.amplitude / input_tone.amplitude)
+
+
+def thd_dbc(sequence, frequency, sample_rate, harmonics=(2, 3, 4, 5)):
+    """Total harmonic distortion from the given harmonics, folded into the first Nyquist zone."""
+    sequence = np.asarray(sequence, dtype=float)
+    length = whole_periods(sequence.size, frequency, sample_rate)
+    sequence = sequence[:length]
+    fundamental = _tone(sequence, frequency, sample_rate)
+    if fundamental.amplitude <= 0:
+        raise MeasureError(f"no tone at {frequency:g} Hz")
+
+    power = 0.0
+    for harmonic in harmonics:
+        folded = abs((harmonic * frequency + sample_rate / 2) % sample_rate - sample_rate / 2)
+        if math.isclose(folded, 0, abs_tol=1e-9 * sample_rate) or math.isclose(folded, sample_rate / 2) or math.isclose(folded, frequency):
+            raise MeasureError(f"harmonic {harmonic} of {frequency:g} Hz folds onto DC, Nyquist or the fundamental")
+        power += _tone(sequence, folded, sample_rate).amplitude ** 2
+    if power == 0:
+        return -math.inf
+    return 10 * math.log10(power / fundamental.amplitude ** 2)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def _sampled(table, args, name):
+    """The column sampled at clock edges inside the window, shifted by the offset."""
+    instants = edge_times(table.time, table[args.clock], args.threshold, args.edge) + args.offset
+    stop = table.time[-1] if args.stop is None else args.stop
+    instants = instants[(instants >= args.start) & (instants <= stop)]
+    if instants.size == 0:
+        raise MeasureError(f"no {args.edge} edge of {args.clock} in the window")
+    return sample(table.time, table[name], instants)
+
+
+def _edges(args):
+    table = read_table(args.table, [args.signal])
+    found = edge_times(table.time, table[args.signal], args.threshold, args.direction)
+    if found.size == 0:
+        raise MeasureError(f"{args.signal} never crosses {args.threshold:g} ({args.direction})")
+    return {args.name or "edges": found.size, f"{args.name or 'edges'}_first": found[0] * args.scale}
+
+
+def _gain(args):
+    table = read_table(args.table, [args.input, args.output, args.clock])
+    tones = [dft(_sampled(table, args, name), args.frequency, args.sample_rate) for name in (args.output, args.input)]
+    return {args.name or "gain_db": gain_db(*tones)}
+
+
+def _thd(args):
+    table = read_table(args.table, [args.signal, args.clock])
+    return {args.name or "thd_dbc": thd_dbc(_sampled(table, args, args.signal), args.frequency, args.sample_rate)}
+
+
+def _settle(args):
+    table = read_table(args.table, [args.signal, args.clock])
+    other = "fall" if args.edge == "rise" else "rise"
+    stop = table.time[-1] if args.stop is None else args.stop
+    starts = edge_times(table.time, table[args.clock], args.threshold, args.edge)
+    starts = starts[(starts >= args.start) & (starts < stop)]
+    ends = edge_times(table.time, table[args.clock], args.threshold, other)
+    pairs = [(start, ends[ends > start][0]) for start in starts if np.any((ends > start) & (ends <= stop))]
+    if not pairs:
+        raise MeasureError(f"no whole phase of {args.clock} in the window")
+    starts, ends = np.array(pairs).T
+    worst = worst_settling_time(table.time, table[args.signal], starts, ends, args.tolerance)
+    return {args.name or "settle": worst * args.scale}
+
+
+def _ripple(args):
+    table = read_table(args.table, [args.signal])
+    return {args.name or "ripple": ripple(table.time, table[args.signal], args.start, args.stop) * args.scale}
+
+
+def _average(args):
+    table = read_table(args.table, [args.signal])
+    return {args.name or "average": average(table.time, table[args.signal], args.period, args.start, args.periods) * args.scale}
+
+
+def _parser():
+    parser = argparse.ArgumentParser(description="Measure a wrdata table and print 'name = number' lines.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, function, help):
+        sub = commands.add_parser(name, help=help)
+        sub.add_argument("table")
+        sub.add_argument("--name", help="figure name to print")
+        sub.add_argument("--scale", type=float, default=1.0, help="factor applied before printing (1e9 for ns)")
+        sub.set_defaults(function=function)
+        return sub
+
+    def clocked(sub):
+        sub.add_argument("--clock", required=True, help="column whose edges give the instants")
+        sub.add_argument("--threshold", type=float, required=True)
+        sub.add_argument("--edge", choices=("rise", "fall"), default="fall")
+        sub.add_argument("--offset", type=float, default=0.0, help="shift of each instant from its edge, s")
+        sub.add_argument("--start", type=float, default=0.0)
+        sub.add_argument("--stop", type=float)
+
+    sub = command("edges", _edges, "count of threshold crossings and the first")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--threshold", type=float, required=True)
+    sub.add_argument("--direction", choices=("rise", "fall"), default="rise")
+
+    sub = command("gain", _gain, "gain in dB of output over input, sampled at clock edges")
+    sub.add_argument("--input", required=True)
+    sub.add_argument("--output", required=True)
+    sub.add_argument("--frequency", type=float, required=True)
+    sub.add_argument("--sample-rate", type=float, required=True)
+    clocked(sub)
+
+    sub = command("thd", _thd, "THD in dBc from harmonics 2 to 5, sampled at clock edges")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--frequency", type=float, required=True)
+    sub.add_argument("--sample-rate", type=float, required=True)
+    clocked(sub)
+
+    sub = command("settle", _settle, "worst settling time over the phases that start at clock edges")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--tolerance", type=float, required=True)
+    clocked(sub)
+
+    sub = command("ripple", _ripple, "peak-to-peak over a window")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--start", type=float, required=True)
+    sub.add_argument("--stop", type=float, required=True)
+
+    sub = command("average", _average, "mean over whole periods, such as supply current")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--period", type=float, required=True)
+    sub.add_argument("--start", type=float, default=0.0)
+    sub.add_argument("--periods", type=int)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        figures = args.function(args)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

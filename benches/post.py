@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post.py  figures of the filter benches from their tables
+# ============================================================================
+"""Reads the table a filter bench wrote in its run folder and prints its
+figures as name = value lines. Usage: post.py BENCH [FOLDER]."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CLOCK_HZ = 10e6
+PERIOD = 1.0 / CLOCK_HZ
+ADC_SETTLE = 1e-9           # held value read 1 ns after the ADC switch opens
+TOLERANCE = 1e-3            # settling band of the integrator outputs
+SWITCH_GUARD = 1e-9         # a phase's switches begin to open before its line crosses vdd/2
+
+
+def supply_volts():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def held_samples(table, start, count=None, stop=None):
+    """ADC held differential output and source differential input, sampled
+    once a period from start."""
+    threshold = supply_volts() / 2
+    opens = measure.edge_times(table.time, table["v(xadcp.track)"], threshold, "fall")
+    instants = opens[opens >= start] + ADC_SETTLE
+    if stop is not None:
+        instants = instants[instants < stop]
+    if count is not None:
+        if instants.size < count:
+            raise measure.MeasureError(f"{instants.size} ADC samples after {start:g} s, {count} needed")
+        instants = instants[:count]
+    spacing = np.diff(instants)
+    if instants.size < 2 or np.any(np.abs(spacing - PERIOD) > 0.02 * PERIOD):
+        raise measure.MeasureError("the ADC samples are not one clock period apart")
+    output = (measure.sample(table.time, table["v(heldp)"], instants)
+              - measure.sample(table.time, table["v(heldn)"], instants))
+    source = None
+    if "v(srcp)" in table:
+        source = (measure.sample(table.time, table["v(srcp)"], instants)
+                  - measure.sample(table.time, table["v(srcn)"], instants))
+    return instants, output, source
+
+
+def wrapped_degrees(radians):
+    return (math.degrees(radians) + 180.0) % 360.0 - 180.0
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def response(folder):
+    table = measure.read_table(folder / "response.txt")
+    _, output, source = held_samples(table, 10e-6, count=200)
+    gain = measure.gain_db(measure.dft(output, 200e3, CLOCK_HZ), measure.dft(source, 200e3, CLOCK_HZ))
+    high = measure.gain_db(measure.dft(output, 2e6, CLOCK_HZ), measure.dft(source, 2e6, CLOCK_HZ))
+    return {"gain_200k_db": gain, "atten_2m_db": -high}
+
+
+def function(folder):
+    table = measure.read_table(folder / "function.txt")
+    _, output, source = held_samples(table, 10e-6, count=500)
+    out_tone = measure.dft(output, 20e3, CLOCK_HZ)
+    in_tone = measure.dft(source, 20e3, CLOCK_HZ)
+    phase = wrapped_degrees(out_tone.phase - in_tone.phase)
+    current = measure.average(table.time, table["supply_current"], PERIOD, 10e-6, periods=500)
+    return {
+        "gain_20k_db": measure.gain_db(out_tone, in_tone),
+        "phase_20k_deg": phase,
+        "polarity": 1.0 if abs(phase) < 90.0 else -1.0,
+        "thd_20k_dbc": measure.thd_dbc(output, 20e3, CLOCK_HZ),
+        "idd_ma": current * 1e3,
+    }
+
+
+def settling(folder):
+    table = measure.read_table(folder / "settling.txt")
+    threshold = supply_volts() / 2
+
+    def phases(name, start, end_name=None, guard=SWITCH_GUARD):
+        rises = measure.edge_times(table.time, table[name], threshold, "rise")
+        falls = measure.edge_times(table.time, table[end_name or name], threshold, "fall")
+        rises = rises[rises >= start]
+        ends = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+        return rises[:ends.size], ends - guard
+
+    def worst(columns, starts, ends):
+        return max(measure.worst_settling_time(table.time, table[column], starts, ends, TOLERANCE)
+                   for column in columns)
+
+    p1_starts, p1_ends = phases("v(xdut.p1)", 2.9e-6)
+    p2_starts, p2_ends = phases("v(xdut.p2)", 2.9e-6)
+    adc_starts, adc_ends = phases("v(xdut.p2)", 2.9e-6, "v(sample)")
+    int1 = worst(("v(xdut.v1p)", "v(xdut.v1n)"), p2_starts, p2_ends)
+    int2_p1 = worst(("v(voutp)", "v(voutn)"), p1_starts, p1_ends)
+    int2_p2 = worst(("v(voutp)", "v(voutn)"), adc_starts, adc_ends)
+    return {
+        "int1_settle_ns": int1 * 1e9,
+        "int2_settle_p1_ns": int2_p1 * 1e9,
+        "int2_settle_p2_ns": int2_p2 * 1e9,
+        "int2_settle_ns": max(int2_p1, int2_p2) * 1e9,
+    }
+
+
+def stability(folder):
+    table = measure.read_table(folder / "stability.txt")
+    slewing = 0.3e-6
+    windows = ((0.3e-6, 2.3e-6), (6.075e-6, 8.075e-6), (8.125e-6, 10.124e-6))
+    columns = {"int1p": "v(xdut.v1p)", "int1n": "v(xdut.v1n)", "int2p": "v(voutp)", "int2n": "v(voutn)"}
+    figures = {}
+    for label, column in columns.items():
+        ripples = [measure.ripple(table.time, table[column], start + slewing, stop)
+                   for start, stop in windows]
+        for name, value in zip(("reset", "hold_p1", "hold_p2"), ripples):
+            figures[f"ring_{label}_{name}_mv"] = value * 1e3
+        figures[f"ring_{label}_mv"] = max(ripples) * 1e3
+    return figures
+
+
+def startup(folder):
+    table = measure.read_table(folder / "startup.txt")
+    vdd = supply_volts()
+    ramp_end = 10e-6
+    instants, output, _ = held_samples(table, ramp_end)
+    final = output[-1]
+    outside = np.flatnonzero(np.abs(output - final) > 0.01 * abs(final))
+    settled_at = instants[outside[-1] + 1] if outside.size else instants[0]
+
+    enable = measure.edge_times(table.time, table["v(en)"], vdd / 2, "rise")
+    ready = measure.edge_times(table.time, table["v(ready)"], vdd / 2, "rise")
+    reset_end = measure.edge_times(table.time, table["v(xdut.rst)"], vdd / 2, "fall")
+    if enable.size != 1 or ready.size != 1 or reset_end.size < 1:
+        raise measure.MeasureError("en, ready or reset did not switch once each")
+    reset_end = reset_end[reset_end > enable[0]]
+    if reset_end.size != 1:
+        raise measure.MeasureError("reset did not end once after en rose")
+    reset_current = measure.average(table.time, table["supply_current"], PERIOD,
+                                    enable[0] + 0.3e-6, periods=5)
+    common = (measure.sample(table.time, table["v(heldp)"], instants[-1])
+              + measure.sample(table.time, table["v(heldn)"], instants[-1])) / 2
+    return {
+        "settle_us": (settled_at - ramp_end) * 1e6,
+        "ready_cycles": (ready[0] - enable[0]) / PERIOD,
+        "dc_out_mv": final * 1e3,
+        "cm_out_mv": (float(common[0]) - vdd / 2) * 1e3,
+        "idd_reset_ma": reset_current * 1e3,
+    }
+
+
+def offset(folder):
+    table = measure.read_table(folder / "offset.txt")
+    _, output, _ = held_samples(table, 6e-6, stop=8e-6)
+    return {"vos_diff_mv": float(np.mean(output)) * 1e3}
+
+
+BENCHES = {"response": response, "function": function, "settling": settling,
+           "stability": stability, "startup": startup, "offset": offset}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"post.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,99 @@
+* ============================================================================
+* integrator.spice  pseudo-differential ringamp integrator and input branch
+* ============================================================================
+* Unit cell of every capacitor: cap_mim_m3_1 at w = l = 7.75 um, 0.125 pF.
+* Top plates (c0) face the summing nodes, bottom plates (c1) the drivers.
+
+* ----------------------------------------------------------------------------
+* Integrator core
+* ----------------------------------------------------------------------------
+* ps: hold phase, pi: integrating phase, d: delayed copies for bottom plates.
+* own_cells cells per half return the own output (Cd plus half the CMFB) and cross_cells
+* cells the other output, so the differential damping is own_cells - cross_cells cells
+* and the common mode sees own_cells + cross_cells.
+
+.subckt integrator sump sumn outp outn vcm vtop
++ ps psb psd psdb pi pib pid pidb rst rstb vdd vss
++ int_cells=45 own_cells=1 cross_cells=1
+
+* ringamps, one a half
+xampp     sump outp vdd vss  ringamp
+xampn     sumn outn vdd vss  ringamp
+
+* integrating capacitors
+xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells mult=int_cells
+xintn     sumn outn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells mult=int_cells
+
+* Holding, and in reset, the outputs drive only wiring, and the ringamp then
+* sits in a limit cycle of 13 mV to 34 mV at tt. 0.5 pF on each output stops
+* it at every corner, at the cost of a slower integrating phase.
+xloadp    outp vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4 mult=4
+xloadn    outn vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4 mult=4
+
+* reset across the integrating capacitors
+xrstp     sump outp  rst rstb vdd vss  tgate
+xrstn     sumn outn  rst rstb vdd vss  tgate
+
+* damping and CMFB, P half
+xownp     topp ownp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells mult=own_cells
+xcrossp   topp crossp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells mult=cross_cells
+xtopsump  topp sump    pi pib   vdd vss  tgate
+xtopvtp   topp vtop    ps psb   vdd vss  tgate
+xownoutp  ownp outp    pid pidb vdd vss  tgate
+xownvcmp  ownp vcm     psd psdb vdd vss  tgate
+xcrossop  crossp outn  pid pidb vdd vss  tgate
+xcrossvp  crossp vcm   psd psdb vdd vss  tgate
+
+* damping and CMFB, N half
+xownn     topn ownn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells mult=own_cells
+xcrossn   topn crossn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells mult=cross_cells
+xtopsumn  topn sumn    pi pib   vdd vss  tgate
+xtopvtn   topn vtop    ps psb   vdd vss  tgate
+xownoutn  ownn outn    pid pidb vdd vss  tgate
+xownvcmn  ownn vcm     psd psdb vdd vss  tgate
+xcrosson  crossn outp  pid pidb vdd vss  tgate
+xcrossvn  crossn vcm   psd psdb vdd vss  tgate
+
+* estimated wire loads
+cwsump    sump vss  20f
+cwsumn    sumn vss  20f
+cwoutp    outp vss  40f
+cwoutn    outn vss  40f
+cwtopp    topp vss  5f
+cwtopn    topn vss  5f
+cwownp    ownp vss  {3e-15 + 2.5e-15*own_cells}
+cwownn    ownn vss  {3e-15 + 2.5e-15*own_cells}
+cwcrossp  crossp vss  {3e-15 + 2.5e-15*cross_cells}
+cwcrossn  crossn vss  {3e-15 + 2.5e-15*cross_cells}
+.ends integrator
+
+* ----------------------------------------------------------------------------
+* Sampled input branch
+* ----------------------------------------------------------------------------
+* Samples inp and inn on the bottom plates against vtop, then shorts the two
+* bottom plates so that only differential charge reaches the summing nodes.
+
+.subckt branch inp inn sump sumn vtop
++ ps psb psd psdb pi pib pid pidb vdd vss
++ cells=4
+
+xcapp     topp botp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells mult=cells
+xcapn     topn botn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells mult=cells
+
+* sampling
+xsinp     botp inp   psd psdb vdd vss  tgate
+xsinn     botn inn   psd psdb vdd vss  tgate
+xsvtp     topp vtop  ps psb   vdd vss  tgate
+xsvtn     topn vtop  ps psb   vdd vss  tgate
+
+* integrating
+xisump    topp sump  pi pib   vdd vss  tgate
+xisumn    topn sumn  pi pib   vdd vss  tgate
+xishort   botp botn  pid pidb vdd vss  tgate
+
+* estimated wire loads, bottom plate to substrate included
+cwtopp    topp vss  5f
+cwtopn    topn vss  5f
+cwbotp    botp vss  {5e-15 + 2.5e-15*cells}
+cwbotn    botn vss  {5e-15 + 2.5e-15*cells}
+.ends branch

@@ -1,0 +1,429 @@
+# ============================================================================
+# test_measure.py  known-answer tests of the measurement code
+# ============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 100e-9
+SAMPLE_RATE = 1 / PERIOD
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def table_path(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    return write_table(tmp_path / "good.txt", ["time", "v(out)", "i(vsupply)"], [time, 2 * time / 1e-6, -time / 1e-6])
+
+
+def test_read_table_columns(table_path):
+    table = measure.read_table(table_path, ["v(out)"])
+    assert len(table) == 11
+    assert table.names == ["time", "v(out)", "i(vsupply)"]
+    assert table.time[-1] == pytest.approx(1e-6)
+    assert table["v(out)"][5] == pytest.approx(1.0)
+    assert table["i(vsupply)"][10] == pytest.approx(-1.0)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_read_table_missing_column(table_path):
+    with pytest.raises(MeasureError, match=r"no column v\(in\)"):
+        measure.read_table(table_path, ["v(out)", "v(in)"])
+    with pytest.raises(MeasureError, match="no column"):
+        measure.read_table(table_path)["v(outp)"]
+
+
+def test_read_table_too_few_rows(tmp_path):
+    path = write_table(tmp_path / "short.txt", ["time", "v(out)"], [np.array([0.0]), np.array([1.0])])
+    with pytest.raises(MeasureError, match="1 rows"):
+        measure.read_table(path)
+    path.write_text(" time v(out)\n")
+    with pytest.raises(MeasureError, match="0 rows"):
+        measure.read_table(path)
+
+
+@pytest.mark.parametrize("entry, message", [("abc", "not a number"), ("nan", "nan in column v"),
+                                            ("inf", "inf in column v"), ("1.0e-0x", "not a number")])
+def test_read_table_garbled_entry(table_path, entry, message):
+    lines = table_path.read_text().splitlines()
+    fields = lines[4].split()
+    fields[1] = entry
+    lines[4] = " ".join(fields)
+    table_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=f":5: .*{message}"):
+        measure.read_table(table_path)
+
+
+def test_read_table_ragged_row(table_path):
+    lines = table_path.read_text().splitlines()
+    lines[3] = lines[3].rsplit(" ", 1)[0]
+    table_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=":4: 2 entries"):
+        measure.read_table(table_path)
+
+
+def test_read_table_without_header(table_path):
+    lines = table_path.read_text().splitlines()
+    table_path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="header"):
+        measure.read_table(table_path)
+
+
+def test_read_table_empty_and_backwards(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("\n")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_table(path)
+    path = write_table(tmp_path / "back.txt", ["time", "v(out)"], [np.array([0, 2e-9, 1e-9]), np.zeros(3)])
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.read_table(path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_read_table_from_ngspice(tmp_path):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("wrdata table for the reader\n"
+                    "vramp a 0 PWL(0 0 1u 2)\n"
+                    "rload a 0 1k\n"
+                    ".control\n"
+                    "set num_threads=1\n"
+                    "set wr_singlescale\n"
+                    "set wr_vecnames\n"
+                    "tran 10n 1u\n"
+                    "let double = 2*v(a)\n"
+                    "wrdata ramp.txt v(a) double i(vramp)\n"
+                    ".endc\n"
+                    ".end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True)
+    table = measure.read_table(tmp_path / "ramp.txt", ["v(a)", "double", "i(vramp)"])
+    assert table.names[0] == "time"
+    assert len(table) > 50
+    middle = measure.sample(table.time, table["v(a)"], 0.5e-6)[0]
+    assert middle == pytest.approx(1.0, rel=1e-6)
+    assert measure.sample(table.time, table["double"], 0.5e-6)[0] == pytest.approx(2.0, rel=1e-6)
+    assert measure.sample(table.time, table["i(vramp)"], 0.5e-6)[0] == pytest.approx(-1e-3, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Edges and samples
+# ----------------------------------------------------------------------------
+
+def triangle():
+    """0 V at 0, 2 V at 10 ns, 0 V at 20 ns, 2 V at 30 ns, on a coarse uneven grid."""
+    time = np.array([0, 3, 10, 17, 20, 24, 30]) * 1e-9
+    values = np.interp(time, [0, 10e-9, 20e-9, 30e-9], [0, 2, 0, 2])
+    return time, values
+
+
+def test_edge_times_rise_and_fall():
+    time, values = triangle()
+    rising = measure.edge_times(time, values, 0.5, "rise")
+    falling = measure.edge_times(time, values, 0.5, "fall")
+    assert rising == pytest.approx([2.5e-9, 22.5e-9])
+    assert falling == pytest.approx([17.5e-9])
+
+
+def test_edge_times_threshold_on_a_point():
+    time = np.array([0, 1, 2, 3, 4]) * 1e-9
+    values = np.array([0, 1, 2, 1, 0], dtype=float)
+    assert measure.edge_times(time, values, 1.0, "rise") == pytest.approx([1e-9])
+    assert measure.edge_times(time, values, 1.0, "fall") == pytest.approx([3e-9])
+
+
+def test_edge_times_none_and_bad_direction():
+    time, values = triangle()
+    assert measure.edge_times(time, values, 3.0, "rise").size == 0
+    with pytest.raises(MeasureError, match="direction"):
+        measure.edge_times(time, values, 0.5, "up")
+
+
+def test_sample_interpolates():
+    time, values = triangle()
+    assert measure.sample(time, values, [5e-9, 15e-9, 26e-9]) == pytest.approx([1.0, 1.0, 1.2])
+
+
+def test_sample_outside_waveform():
+    time, values = triangle()
+    with pytest.raises(MeasureError, match="outside"):
+        measure.sample(time, values, [31e-9])
+
+
+def test_waveform_shapes_must_agree():
+    with pytest.raises(MeasureError, match="shape"):
+        measure.sample([0, 1, 2], [0, 1], [0.5])
+
+
+# ----------------------------------------------------------------------------
+# Sampled tones
+# ----------------------------------------------------------------------------
+
+def tone(count, frequency, amplitude, phase, offset=0.0):
+    n = np.arange(count)
+    return offset + amplitude * np.cos(2 * np.pi * frequency / SAMPLE_RATE * n + phase)
+
+
+def test_dft_amplitude_and_phase():
+    found = measure.dft(tone(500, 200e3, 0.3, 0.7, offset=0.9), 200e3, SAMPLE_RATE)
+    assert found.amplitude == pytest.approx(0.3, rel=1e-9)
+    assert found.phase == pytest.approx(0.7, abs=1e-9)
+    found = measure.dft(tone(500, 200e3, 0.3, -2.0), 200e3, SAMPLE_RATE)
+    assert found.phase == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_dft_sine_phase():
+    n = np.arange(1000)
+    found = measure.dft(np.sin(2 * np.pi * 0.2 * n), 2e6, SAMPLE_RATE)
+    assert found.amplitude == pytest.approx(1.0, rel=1e-9)
+    assert found.phase == pytest.approx(-np.pi / 2, abs=1e-9)
+
+
+def test_dft_trims_to_whole_periods():
+    # 530 samples hold 10 whole periods of 50 samples and 30 left over
+    sequence = tone(530, 200e3, 0.5, 0.0)
+    assert measure.whole_periods(530, 200e3, SAMPLE_RATE) == 500
+    assert measure.dft(sequence, 200e3, SAMPLE_RATE).amplitude == pytest.approx(0.5, rel=1e-9)
+
+
+def test_dft_rejects_incommensurate_and_short():
+    with pytest.raises(MeasureError, match="no whole number"):
+        measure.dft(tone(200, 1e6 / math.pi, 1.0, 0.0), 1e6 / math.pi, SAMPLE_RATE)
+    with pytest.raises(MeasureError, match="no whole number"):
+        measure.dft(tone(40, 200e3, 1.0, 0.0), 200e3, SAMPLE_RATE)
+    with pytest.raises(MeasureError, match="half the sample rate"):
+        measure.dft(tone(100, 5e6, 1.0, 0.0), 5e6, SAMPLE_RATE)
+
+
+def test_gain_db_order():
+    source = measure.dft(tone(500, 200e3, 0.6, 0.0), 200e3, SAMPLE_RATE)
+    filtered = measure.dft(tone(500, 200e3, 0.3, -1.0), 200e3, SAMPLE_RATE)
+    assert measure.gain_db(filtered, source) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.gain_db(source, filtered) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.gain_db(filtered, measure.Tone(0.0, 0.0))
+
+
+def test_thd_known_harmonics():
+    count, frequency = 1000, 20e3
+    sequence = tone(count, frequency, 1.0, 0.3) + tone(count, 2 * frequency, 0.01, 1.0) \
+        + tone(count, 3 * frequency, 0.005, -0.4) + tone(count, 7 * frequency, 0.1, 0.0)
+    expected = 10 * math.log10(0.01 ** 2 + 0.005 ** 2)
+    assert measure.thd_dbc(sequence, frequency, SAMPLE_RATE) == pytest.approx(expected, abs=1e-6)
+
+
+def test_thd_folds_harmonics_past_nyquist():
+    # harmonics of 1.9 MHz at 10 MHz fold to 3.8, 4.3, 2.4 and 0.5 MHz
+    count, frequency = 1000, 1.9e6
+    sequence = tone(count, frequency, 1.0, 0.0) + tone(count, 4 * frequency, 0.02, 0.5)
+    expected = 20 * math.log10(0.02)
+    assert measure.thd_dbc(sequence, frequency, SAMPLE_RATE) == pytest.approx(expected, abs=1e-6)
+
+
+def test_thd_rejects_folding_onto_fundamental():
+    with pytest.raises(MeasureError, match="folds"):
+        measure.thd_dbc(tone(300, 10e6 / 3, 1.0, 0.0), 10e6 / 3, SAMPLE_RATE)
+
+
+# ----------------------------------------------------------------------------
+# Settling, ripple, average
+# ----------------------------------------------------------------------------
+
+TAU = 2e-9
+
+
+def settling_waveform(steps, sign=1.0):
+    """One 50 ns phase each, starting at k*50 ns, an exponential from step toward 0.6 V."""
+    time = np.linspace(0, 50e-9 * len(steps), 20001)
+    values = np.empty_like(time)
+    for index, step in enumerate(steps):
+        inside = (time >= index * 50e-9) & (time <= (index + 1) * 50e-9)
+        values[inside] = 0.6 + sign * step * np.exp(-(time[inside] - index * 50e-9) / TAU)
+    starts = np.arange(len(steps)) * 50e-9
+    return time, values, starts, starts + 45e-9
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_exponential(sign):
+    time, values, starts, ends = settling_waveform([0.15, 0.05], sign)
+    found = measure.settling_times(time, values, starts, ends, 1e-3)
+    # the band is centred on the value at the phase end, 0.6 V plus a tiny residue
+    expected = [TAU * math.log(0.15 / 1e-3), TAU * math.log(0.05 / 1e-3)]
+    assert found == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [[0.15, 0.05], [0.05, 0.15]])
+def test_worst_settling_either_order(order):
+    time, values, starts, ends = settling_waveform(order)
+    worst = measure.worst_settling_time(time, values, starts, ends, 1e-3)
+    assert worst == pytest.approx(TAU * math.log(0.15 / 1e-3), rel=2e-3)
+
+
+def test_settling_counts_the_last_exit():
+    # settled at once, then a kick out of the band at 20 ns that is gone by 25 ns
+    time = np.linspace(0, 50e-9, 5001)
+    values = np.full_like(time, 0.9)
+    kick = (time > 20e-9) & (time < 25e-9)
+    values[kick] = 0.9 + 0.01 * np.sin(np.pi * (time[kick] - 20e-9) / 5e-9)
+    found = measure.settling_times(time, values, [0.0], [50e-9], 1e-3)[0]
+    last_exit = 25e-9 - 5e-9 / np.pi * math.asin(0.1)
+    assert found == pytest.approx(last_exit, abs=2e-11)
+
+
+def test_settling_already_settled_and_bad_windows():
+    time = np.linspace(0, 100e-9, 101)
+    values = np.full_like(time, 0.9)
+    assert measure.settling_times(time, values, [10e-9], [60e-9], 1e-3)[0] == 0.0
+    with pytest.raises(MeasureError, match="window"):
+        measure.settling_times(time, values, [60e-9], [10e-9], 1e-3)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.settling_times(time, values, [60e-9], [110e-9], 1e-3)
+    with pytest.raises(MeasureError, match="phase ends"):
+        measure.settling_times(time, values, [10e-9, 20e-9], [60e-9], 1e-3)
+    with pytest.raises(MeasureError, match="no phases"):
+        measure.worst_settling_time(time, values, [], [], 1e-3)
+
+
+def test_ripple_peak_to_peak():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 0.9 + 2e-3 * np.sin(2 * np.pi * 1e6 * time)
+    assert measure.ripple(time, values, 2e-6, 8e-6) == pytest.approx(4e-3, rel=1e-4)
+    # a quarter period from a zero crossing to the peak
+    assert measure.ripple(time, values, 0.0, 0.25e-6) == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_average_over_whole_periods():
+    # uneven grid, a negative supply current with a large ripple
+    time = np.sort(np.concatenate([np.linspace(0, 2.05e-6, 4001), np.random.default_rng(1).uniform(0, 2.05e-6, 500)]))
+    current = -1.05e-3 + 0.8e-3 * np.sin(2 * np.pi * time / PERIOD) + 0.3e-3 * np.cos(4 * np.pi * time / PERIOD)
+    assert measure.average(time, current, PERIOD, 0.23e-6) == pytest.approx(-1.05e-3, rel=1e-4)
+    assert measure.average(time, current, PERIOD, 0.23e-6, periods=5) == pytest.approx(-1.05e-3, rel=1e-4)
+
+
+def test_average_needs_a_whole_period():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="less than one period"):
+        measure.average(time, np.ones_like(time), PERIOD, 0.95e-6)
+    with pytest.raises(MeasureError, match="past the waveform"):
+        measure.average(time, np.ones_like(time), PERIOD, 0.5e-6, periods=6)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def filter_table(tmp_path):
+    """A clock, an input tone and an output at half its amplitude, both held through the low phase."""
+    time = np.arange(0, 20e-6, 1e-9)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    held = np.floor(time / PERIOD) * PERIOD
+    vin = 0.3 * np.sin(2 * np.pi * 200e3 * held)
+    vout = 0.15 * np.sin(2 * np.pi * 200e3 * held - 0.8) + 1.5e-3 * np.cos(2 * np.pi * 400e3 * held)
+    supply = -1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
+    return write_table(tmp_path / "filter.txt", ["time", "clk", "vin", "vout", "i(vsupply)"],
+                       [time, clock, vin, vout, supply])
+
+
+def test_cli_gain(filter_table):
+    done = run_cli("gain", filter_table, "--input", "vin", "--output", "vout", "--clock", "clk",
+                   "--threshold", 0.9, "--edge", "fall", "--offset=-1e-9", "--frequency", 200e3,
+                   "--sample-rate", 10e6, "--start", 5e-6, "--name", "gain_200k_db")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"gain_200k_db": pytest.approx(-6.0206, abs=1e-3)}
+
+
+def test_cli_thd(filter_table):
+    done = run_cli("thd", filter_table, "--signal", "vout", "--clock", "clk", "--threshold", 0.9,
+                   "--frequency", 200e3, "--sample-rate", 10e6, "--start", 5e-6, "--name", "thd_dbc")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"thd_dbc": pytest.approx(-40.0, abs=1e-3)}
+
+
+def test_cli_settle(tmp_path):
+    # clk is high for the first half of each period, and vint settles from 0.1 V above 0.6 V in it
+    time = np.arange(0, 2e-6, 0.1e-9)
+    phase = time % PERIOD
+    clock = np.where(phase < PERIOD / 2, 1.8, 0.0)
+    kick = 0.1 + 0.05 * (np.floor(time / PERIOD) % 2)
+    vint = np.where(phase < PERIOD / 2, 0.6 + kick * np.exp(-phase / TAU), 0.6)
+    path = write_table(tmp_path / "settle.txt", ["time", "clk", "vint"], [time, clock, vint])
+    done = run_cli("settle", path, "--signal", "vint", "--clock", "clk", "--threshold", 0.9, "--edge", "rise",
+                   "--tolerance", 1e-3, "--start", 0.2e-6, "--scale", 1e9, "--name", "int1_settle_ns")
+    assert done.returncode == 0, done.stderr
+    # the edge is interpolated 0.05 ns ahead of the first sample of the phase
+    expected = TAU * math.log(0.15 / 1e-3) * 1e9 + 0.05
+    assert figures(done.stdout) == {"int1_settle_ns": pytest.approx(expected, rel=1e-2)}
+
+
+def test_cli_average_and_edges(filter_table):
+    done = run_cli("average", filter_table, "--signal", "i(vsupply)", "--period", PERIOD, "--start", 1e-6,
+                   "--scale", -1e3, "--name", "idd_ma")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"idd_ma": pytest.approx(1.0, rel=1e-4)}
+    done = run_cli("edges", filter_table, "--signal", "clk", "--threshold", 0.9, "--direction", "fall")
+    assert figures(done.stdout)["edges"] == 200
+
+
+def test_cli_missing_file_fails(tmp_path):
+    done = run_cli("ripple", tmp_path / "absent.txt", "--signal", "vout", "--start", 0, "--stop", 1e-6)
+    assert done.returncode != 0
+    assert "no such table" in done.stderr
+    assert done.stdout == ""
+
+
+def test_cli_missing_column_fails(filter_table):
+    done = run_cli("ripple", filter_table, "--signal", "v(voutp)", "--start", 0, "--stop", 1e-6)
+    assert done.returncode != 0
+    assert "no column v(voutp)" in done.stderr
+
+
+def test_cli_garbled_table_fails(filter_table):
+    text = filter_table.read_text().replace("e-06", "e-0?", 1)
+    filter_table.write_text(text)
+    done = run_cli("ripple", filter_table, "--signal", "vout", "--start", 0, "--stop", 1e-6)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_cli_bad_arguments_fail(filter_table):
+    assert run_cli("ripple", filter_table, "--signal", "vout").returncode != 0
+    assert run_cli("noise", filter_table).returncode != 0
