@@ -32,38 +32,38 @@ The first review found the following faults.
      - high
      - Second stage and output pair in LVT devices, R_B with resistive loads
        to the rails chosen across corners.
-     - ``make ringamp``: R1_RESULT
+     - ``make ringamp``: at ss_cold gain 71.5 dB to 72.6 dB, ringing 0.00004 mV, residual -152 uV from below (misses 0.1 mV, see ringamp-ss-cold-settling); at ff_hot gain 64.3 dB to 68.0 dB, ringing 0.016 mV, residual 0.065 uV. Whole-filter ringing is 0.2 mV at most at every corner (stability bench).
    * - R2
      - Standard-threshold transmission gates leave no device on near 0.9 V at
        ss_cold (about 20 kOhm), and input sampling distorts.
      - high
      - nfet_01v8_lvt 5/0.5 with pfet_01v8_lvt 12/0.35, sized at ss_cold.
-     - ``make tgate``: R2_RESULT
+     - ``make tgate``: worst on-resistance at ss_cold 1892 Ohm at 0.855 V (404 Ohm at best); 681 Ohm at tt, 561 Ohm at ff_hot. The skew corners are not run yet.
    * - R3
      - Automatic d_cosim bridges switch at 1.65 V, so at ss_cold clk and en
        never cross and run never rises.
      - high
      - Explicit bridges at vdd/2 with a vdd high level in the sequencer
        wrapper.
-     - startup bench, cycles from en to ready: R3_RESULT
+     - startup bench, cycles from en to ready: 115 cycles from en to ready at ss_cold, tt and ff_hot (2 + 16 + 96, plus the synchroniser phase of en).
    * - R4
      - Cd sampling V2 in p2 kicks the output the ADC reads.
      - medium
      - Cd across CB in p1, discharged in p2, and int2 measured after both
        edges with the switched ADC sampler.
-     - settling bench: R4_RESULT
+     - settling bench: int2 settles to 1 mV in 35.6 ns after p1 and 37.2 ns after p2 at ss_cold, 17.3 ns and 21.5 ns at tt, 16.9 ns and 20.8 ns at ff_hot.
    * - R5
      - Uncrossed damping or a CMFB that samples in hold is positive feedback.
      - medium
      - Cfb crossed, Cd and CMFB on their own outputs in the integrating
        phase, CMFB in half units from both outputs.
      - function bench polarity and phase, startup bench DC output and common
-       mode: R5_RESULT
+       mode: polarity +1 and phase -8.5 degrees at 20 kHz (tt, ss_cold); DC output +303.8 mV, +300.9 mV and +304.5 mV for +300 mV in at tt, ss_cold and ff_hot, output common mode within 25 mV of vdd/2.
    * - R6
      - A dead-zone residual takes the sign of the output and sets THD.
      - medium
      - Residual under 0.1 mV from both sides.
-     - ``make ringamp``, residual_pos_uv and residual_neg_uv: R6_RESULT
+     - ``make ringamp``, residual_pos_uv and residual_neg_uv: under 0.1 uV both ways at tt and ff_hot; +2.6 uV and -152 uV at ss_cold, a miss that stays open with the ss_cold settling note.
    * - R7
      - The finite-gain table overstated the integrator leak five times.
      - medium
@@ -74,23 +74,23 @@ The first review found the following faults.
      - medium
      - Holding and reset are stability cases, each window opened by a
        100 mV supply step.
-     - stability bench: R8_RESULT
+     - stability bench: worst ripple over the reset, p1-held and p2-held windows 0.029 mV at tt, 0.018 mV at ss_cold, 0.196 mV at ff_hot. The first cut rang at 24 mV while holding, see integrator-hold-limit-cycle.
    * - R9
      - Reset holding the summing node and the output apart draws about
        3 mA and leaves a random output.
      - medium
      - One reset switch across CA and CB.
-     - startup bench, supply current in reset: R9_RESULT
+     - startup bench, supply current in reset: 0.70 mA in reset at tt, 0.24 mA at ss_cold, 1.34 mA at ff_hot, the same as the running filter; the outputs leave reset at the trip point.
    * - R10
      - Settling loads understated (4.0 pF and 150 mV).
      - low
      - Budget against 4.0 pF and 150 mV.
-     - settling bench at ss_cold: R10_RESULT
+     - settling bench at ss_cold: int1 29.0 ns, int2 37.2 ns at ss_cold, inside the 40 ns row but int2 over the 30 ns budget.
    * - R11
      - Offset margin too thin with a 16 um2 input PMOS.
      - low
      - Input PMOS of 64 um2 (LVT), 24-sample offset run.
-     - offset bench: R11_RESULT
+     - offset bench: sigma 4.68 mV over 24 samples at tt, inside the 5 mV row but over the 3.5 mV design target.
 
 3 Second review
 ===============
@@ -113,7 +113,7 @@ The second review found the following faults in the plan.
      - H(z) = +b z^-1 / (...) in the capacitor script. The function bench
        prints the output phase against the input and a polarity, and the
        startup bench prints the DC output for a +0.3 V input.
-     - D1_RESULT
+     - Fixed. The project rows output_sign_dc (startup.dc_out_mv from 280 mV to 320 mV) and output_sign_ac (function.polarity of +1) hold it at every corner; the runs above give +300.9 mV to +304.5 mV and +1. The model, not built yet, must pass the same check (its description in signoff/pending).
    * - D2
      - The ADC may still be sampling when p1 starts int2's next
        integration, and the benches read the output, not the sampler.
@@ -121,7 +121,7 @@ The second review found the following faults in the plan.
      - sample falls before p2 ends (clkgen), the ADC switch opens within
        1 ns of sample falling, and gain figures come from the sampler's
        held voltage.
-     - D2_RESULT
+     - Fixed. sample leads p2 by 6.14 ns, 4.29 ns and 3.46 ns at ss_cold, tt and ff_hot (clkgen bench), held by the project row sample_lead (2 ns or more at every corner); the response, function, startup and offset figures are read from the sampler 1 ns after its switch opens.
    * - D3
      - The drawn int1 has no configuration of kind analog, so DRC and LVS
        never run on it.
@@ -130,3 +130,16 @@ The second review found the following faults in the plan.
        extracted settling.
      - Not built yet: int1's layout and its configuration are listed in
        signoff/pending.
+
+4 Runs
+======
+
+The results above were made on 2026-12-20 by the commands below, on the
+schematic with estimated wire loads. The filter benches ran one bench at one
+corner with ``signoff sim signoff/filter.toml BENCH --corner CORNER``
+(response, function, settling, noise, stability and startup at tt, ss_cold
+and ff_hot, offset at tt with its 24 samples). The block benches ran with
+``make ringamp``, ``make tgate`` and ``make refgen``, each at the three
+corners, and the clkgen bench with ``signoff sim signoff/filter.toml clkgen
+--corner CORNER``. The crossings (slow and hot, fast and cold, fast and hot
+at 1.62 V, sf and fs) have not been run.
