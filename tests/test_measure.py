@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,11 +26,6 @@ def write_table(path, names, columns):
     lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), *map(str, arguments)],
-                          capture_output=True, text=True)
 
 
 def figures(output):
@@ -119,7 +113,6 @@ def test_read_table_empty_and_backwards(tmp_path):
         measure.read_table(path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_read_table_from_ngspice(tmp_path):
     deck = tmp_path / "ramp.sp"
     deck.write_text("wrdata table for the reader\n"
@@ -347,83 +340,60 @@ def test_average_needs_a_whole_period():
 
 
 # ----------------------------------------------------------------------------
-# Command line
+# Bench post-processing
 # ----------------------------------------------------------------------------
 
+def run_post(bench, folder, vdd="1.8"):
+    environment = {"PATH": "/usr/bin:/bin"}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench, str(folder)],
+                          capture_output=True, text=True, env=environment)
+
+
 @pytest.fixture
-def filter_table(tmp_path):
-    """A clock, an input tone and an output at half its amplitude, both held through the low phase."""
-    time = np.arange(0, 20e-6, 1e-9)
-    clock = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
-    held = np.floor(time / PERIOD) * PERIOD
-    vin = 0.3 * np.sin(2 * np.pi * 200e3 * held)
-    vout = 0.15 * np.sin(2 * np.pi * 200e3 * held - 0.8) + 1.5e-3 * np.cos(2 * np.pi * 400e3 * held)
-    supply = -1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
-    return write_table(tmp_path / "filter.txt", ["time", "clk", "vin", "vout", "i(vsupply)"],
-                       [time, clock, vin, vout, supply])
+def response_folder(tmp_path):
+    """Both tones at 0.3 V differential, the output at half the 200 kHz tone and a
+    hundredth of the 2 MHz tone, latched when the ADC's track line falls."""
+    time = np.arange(0, 30.5e-6, 1e-9)
+    track = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+
+    def tones(instant, low, high):
+        return (low * np.sin(2 * np.pi * 200e3 * instant - 0.3)
+                + high * np.sin(2 * np.pi * 2e6 * instant - 1.1))
+
+    latched = np.floor((time - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2
+    source = tones(time, 0.3, 0.3)
+    output = tones(latched, 0.15, 0.003)
+    write_table(tmp_path / "response.txt",
+                ["time", "v(srcp)", "v(srcn)", "v(heldp)", "v(heldn)", "v(xadcp.track)"],
+                [time, 0.9 + source / 2, 0.9 - source / 2, 0.9 + output / 2, 0.9 - output / 2, track])
+    return tmp_path
 
 
-def test_cli_gain(filter_table):
-    done = run_cli("gain", filter_table, "--input", "vin", "--output", "vout", "--clock", "clk",
-                   "--threshold", 0.9, "--edge", "fall", "--offset=-1e-9", "--frequency", 200e3,
-                   "--sample-rate", 10e6, "--start", 5e-6, "--name", "gain_200k_db")
+def test_post_response_known_gains(response_folder):
+    done = run_post("response", response_folder)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"gain_200k_db": pytest.approx(-6.0206, abs=1e-3)}
+    found = figures(done.stdout)
+    assert found["gain_200k_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert found["atten_2m_db"] == pytest.approx(40.0, abs=0.01)
 
 
-def test_cli_thd(filter_table):
-    done = run_cli("thd", filter_table, "--signal", "vout", "--clock", "clk", "--threshold", 0.9,
-                   "--frequency", 200e3, "--sample-rate", 10e6, "--start", 5e-6, "--name", "thd_dbc")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"thd_dbc": pytest.approx(-40.0, abs=1e-3)}
-
-
-def test_cli_settle(tmp_path):
-    # clk is high for the first half of each period, and vint settles from 0.1 V above 0.6 V in it
-    time = np.arange(0, 2e-6, 0.1e-9)
-    phase = time % PERIOD
-    clock = np.where(phase < PERIOD / 2, 1.8, 0.0)
-    kick = 0.1 + 0.05 * (np.floor(time / PERIOD) % 2)
-    vint = np.where(phase < PERIOD / 2, 0.6 + kick * np.exp(-phase / TAU), 0.6)
-    path = write_table(tmp_path / "settle.txt", ["time", "clk", "vint"], [time, clock, vint])
-    done = run_cli("settle", path, "--signal", "vint", "--clock", "clk", "--threshold", 0.9, "--edge", "rise",
-                   "--tolerance", 1e-3, "--start", 0.2e-6, "--scale", 1e9, "--name", "int1_settle_ns")
-    assert done.returncode == 0, done.stderr
-    # the edge is interpolated 0.05 ns ahead of the first sample of the phase
-    expected = TAU * math.log(0.15 / 1e-3) * 1e9 + 0.05
-    assert figures(done.stdout) == {"int1_settle_ns": pytest.approx(expected, rel=1e-2)}
-
-
-def test_cli_average_and_edges(filter_table):
-    done = run_cli("average", filter_table, "--signal", "i(vsupply)", "--period", PERIOD, "--start", 1e-6,
-                   "--scale", -1e3, "--name", "idd_ma")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"idd_ma": pytest.approx(1.0, rel=1e-4)}
-    done = run_cli("edges", filter_table, "--signal", "clk", "--threshold", 0.9, "--direction", "fall")
-    assert figures(done.stdout)["edges"] == 200
-
-
-def test_cli_missing_file_fails(tmp_path):
-    done = run_cli("ripple", tmp_path / "absent.txt", "--signal", "vout", "--start", 0, "--stop", 1e-6)
+def test_post_missing_table_fails(tmp_path):
+    done = run_post("response", tmp_path)
     assert done.returncode != 0
     assert "no such table" in done.stderr
     assert done.stdout == ""
 
 
-def test_cli_missing_column_fails(filter_table):
-    done = run_cli("ripple", filter_table, "--signal", "v(voutp)", "--start", 0, "--stop", 1e-6)
-    assert done.returncode != 0
-    assert "no column v(voutp)" in done.stderr
-
-
-def test_cli_garbled_table_fails(filter_table):
-    text = filter_table.read_text().replace("e-06", "e-0?", 1)
-    filter_table.write_text(text)
-    done = run_cli("ripple", filter_table, "--signal", "vout", "--start", 0, "--stop", 1e-6)
+def test_post_garbled_table_fails(response_folder):
+    path = response_folder / "response.txt"
+    path.write_text(path.read_text().replace("e-06", "e-0?", 1))
+    done = run_post("response", response_folder)
     assert done.returncode != 0
     assert "not a number" in done.stderr
 
 
-def test_cli_bad_arguments_fail(filter_table):
-    assert run_cli("ripple", filter_table, "--signal", "vout").returncode != 0
-    assert run_cli("noise", filter_table).returncode != 0
+def test_post_needs_supply_and_bench(response_folder):
+    assert run_post("response", response_folder, vdd=None).returncode != 0
+    assert run_post("noise", response_folder).returncode != 0
