@@ -58,7 +58,7 @@ vadcsupply adc_vdd 0 {vdd}
 xinv1     sampleb sample vdd vss  bench_inverter
 xinv2     track sampleb vdd vss  bench_inverter
 xtrack    out held track sampleb vdd vss  tgate
-xhold     held vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=16 mult=16
+xhold     held vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=16
 cwheld    held vss  30f
 
 rlate     clk clk_slow 10k

@@ -85,8 +85,8 @@ runit     unit_top 0 1g
 
 * feedback and input capacitors of one half
 xamp      sum out vdd 0  ringamp
-xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback} mult={feedback}
-xinput    sum drive  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={inputs} mult={inputs}
+xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback}
+xinput    sum drive  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={inputs}
 cload     out 0 {load}
 
 * DC path only, noiseless, sets the settled operating point

@@ -21,22 +21,22 @@ xampp     sump outp vdd vss  ringamp
 xampn     sumn outn vdd vss  ringamp
 
 * integrating capacitors
-xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells mult=int_cells
-xintn     sumn outn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells mult=int_cells
+xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells
+xintn     sumn outn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells
 
 * Holding, and in reset, the outputs drive only wiring, and the ringamp then
 * sits in a limit cycle of 13 mV to 34 mV at tt. 0.5 pF on each output stops
 * it at every corner, at the cost of a slower integrating phase.
-xloadp    outp vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4 mult=4
-xloadn    outn vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4 mult=4
+xloadp    outp vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xloadn    outn vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
 
 * reset across the integrating capacitors
 xrstp     sump outp  rst rstb vdd vss  tgate
 xrstn     sumn outn  rst rstb vdd vss  tgate
 
 * damping and CMFB, P half
-xownp     topp ownp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells mult=own_cells
-xcrossp   topp crossp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells mult=cross_cells
+xownp     topp ownp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells
+xcrossp   topp crossp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells
 xtopsump  topp sump    pi pib   vdd vss  tgate
 xtopvtp   topp vtop    ps psb   vdd vss  tgate
 xownoutp  ownp outp    pid pidb vdd vss  tgate
@@ -45,8 +45,8 @@ xcrossop  crossp outn  pid pidb vdd vss  tgate
 xcrossvp  crossp vcm   psd psdb vdd vss  tgate
 
 * damping and CMFB, N half
-xownn     topn ownn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells mult=own_cells
-xcrossn   topn crossn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells mult=cross_cells
+xownn     topn ownn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=own_cells
+xcrossn   topn crossn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cross_cells
 xtopsumn  topn sumn    pi pib   vdd vss  tgate
 xtopvtn   topn vtop    ps psb   vdd vss  tgate
 xownoutn  ownn outn    pid pidb vdd vss  tgate
@@ -77,8 +77,8 @@ cwcrossn  crossn vss  {3e-15 + 2.5e-15*cross_cells}
 + ps psb psd psdb pi pib pid pidb vdd vss
 + cells=4
 
-xcapp     topp botp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells mult=cells
-xcapn     topn botn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells mult=cells
+xcapp     topp botp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells
+xcapn     topn botn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=cells
 
 * sampling
 xsinp     botp inp   psd psdb vdd vss  tgate
