@@ -6,10 +6,10 @@
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is an estimate: 2kT/C charge a cycle on every
-switched capacitor, plus each ringamp's .noise in its integrating network at
-the settled operating point, integrated over its whole bandwidth and trapped
-on the integrating capacitor once a cycle. Both are carried to the output
-through the charge equations of the loop.
+switched capacitor, plus each ringamp's .noise at its settled operating point
+in the network it sits in when its output is sampled, integrated over the
+whole bandwidth. Every term is carried to the output through the charge
+equations of the loop and printed on its own.
 """
 
 import math
@@ -18,6 +18,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from loop import output_variance  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CELLS_PATTERN = re.compile(r"\b(int_cells|own_cells|cross_cells|cells)\s*=\s*(\d+)")
@@ -68,11 +71,11 @@ def loop_cells(spice_folder):
 
 
 # ----------------------------------------------------------------------------
-# Ringamp .noise in its integrating networks
+# Ringamp .noise at each sampling instant
 # ----------------------------------------------------------------------------
 
 NOISE_DECK = """\
-* ringamp noise in the {label} integrating network
+* ringamp noise in the {label} network
 .include {header}
 .include {netlist}
 .options sparse
@@ -83,11 +86,13 @@ xunit     unit_top unit_bottom sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 vunit     unit_bottom 0 0
 runit     unit_top 0 1g
 
-* feedback and input capacitors of one half
+* feedback, input and load capacitors of one half
 xamp      sum out vdd 0  ringamp
 xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback}
-xinput    sum drive  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={inputs}
-cload     out 0 {load}
+{input_line}
+{load_line}
+cwiresum  sum drive {sum_wire}
+cwireout  out 0 {out_wire}
 
 * DC path only, noiseless, sets the settled operating point
 rbias     sum out 1e12 noisy=0
@@ -104,12 +109,24 @@ print onoise_total
 .end
 """
 
+CELLS_LINE = "{name:9s} {top} {bottom}  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={cells}"
 
-def ringamp_noise(folder, label, header, netlist, cells, feedback, inputs, load, unit):
+
+def ringamp_noise(folder, label, header, netlist, network, unit):
+    """Output noise of one ringamp in a network of unit cells (feedback,
+    inputs and load, either of the last two may be zero)."""
+    def cells_line(name, top, bottom, cells):
+        if not cells:
+            return f"* no {name[1:]} capacitor in this phase"
+        return CELLS_LINE.format(name=name, top=top, bottom=bottom, unit_w=unit[0],
+                                 unit_l=unit[1], cells=cells)
+
     deck = Path(folder) / f"noise_{label}.sp"
     deck.write_text(NOISE_DECK.format(label=label, header=header, netlist=netlist,
-                                      unit_w=unit[0], unit_l=unit[1], feedback=feedback,
-                                      inputs=inputs, load=load))
+                                      unit_w=unit[0], unit_l=unit[1], feedback=network["feedback"],
+                                      input_line=cells_line("xinput", "sum", "drive", network["inputs"]),
+                                      load_line=cells_line("xload", "out", "0", network["load"]),
+                                      sum_wire=network["sum_wire"], out_wire=network["out_wire"]))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -125,34 +142,81 @@ def ringamp_noise(folder, label, header, netlist, cells, feedback, inputs, load,
     return float(total.group(1)), float(farad.group(1))
 
 
-# ----------------------------------------------------------------------------
-# Charge equations of the loop, one half
-# ----------------------------------------------------------------------------
+def networks(cells, loads):
+    """Unit cells around each ringamp when its output noise is sampled.
 
-def output_variance(cells, unit_farad, charge1, charge2, length=4000):
-    """Variance of V2 from white charge of the given variance into each
-    summing node once a cycle.
-
-    CA (V1[n] - V1[n-1]) = Cin Vin[n] - Cfb V2[n] + q1[n]
-    CB (V2[n] - V2[n-1]) + Cd V2[n] = C12 V1[n-1] + q2[n]
+    int1 integrating (p2): CA and its own CMFB unit return the output, Cin,
+    Cfb and the crossed CMFB unit drive the summing node, and C12's bottom
+    plates load the output. int2 integrating (p1): CB, Cd and its own CMFB
+    unit return the output, C12 and the crossed unit drive, and the other
+    half's Cfb loads it. int2 holding (p2): CB alone, with the ADC sampler on
+    the output.
     """
-    ca = cells["ca"] * unit_farad
-    cb = cells["cb"] * unit_farad
-    cd = cells["cd"] * unit_farad
-    cfb = cells["cfb"] * unit_farad
-    c12 = cells["c12"] * unit_farad
+    extra = loads["output_cells"]
+    wires = {"sum_wire": loads["sum_wire"], "out_wire": loads["out_wire"]}
+    return {
+        "int1": dict(wires, feedback=cells["ca"] + cells["own1"],
+                     inputs=cells["cin"] + cells["cfb"] + cells["cross1"],
+                     load=cells["c12"] + extra),
+        "int2": dict(wires, feedback=cells["cb"] + cells["own2"],
+                     inputs=cells["c12"] + cells["cross2"],
+                     load=cells["cfb"] + extra),
+        "int2_hold": dict(wires, feedback=cells["cb"], inputs=0,
+                          load=loads["adc_cells"] + extra),
+    }
 
-    def impulse(into_first):
-        v1 = v2 = 0.0
-        energy = 0.0
-        for step in range(length):
-            kick = 1.0 if step == 0 else 0.0
-            v2 = (cb * v2 + c12 * v1 + (0.0 if into_first else kick)) / (cb + cd)
-            v1 = v1 + (-cfb * v2 + (kick if into_first else 0.0)) / ca
-            energy += v2 * v2
-        return energy
 
-    return charge1 * impulse(True) + charge2 * impulse(False)
+def output_loads(spice_folder, harness):
+    """Output load cells of the integrator core, its estimated wire loads and
+    the ADC sampler's cells in the bench harness."""
+    core = Path(spice_folder, "integrator.spice").read_text()
+    load = re.search(r"^xloadp\s+outp\s+vss\s+\S+\s+w=\S+\s+l=\S+\s+m=(\d+)", core, re.MULTILINE)
+    sum_wire = re.search(r"^cwsump\s+sump\s+vss\s+(\S+)", core, re.MULTILINE)
+    out_wire = re.search(r"^cwoutp\s+outp\s+vss\s+(\S+)", core, re.MULTILINE)
+    adc = re.search(r"^xhold\s+held\s+vss\s+\S+\s+w=\S+\s+l=\S+\s+m=(\d+)",
+                    Path(harness).read_text(), re.MULTILINE)
+    if not sum_wire or not out_wire or not adc:
+        raise NoiseError("wire loads of integrator.spice or the ADC sampler of harness.inc not found")
+    return {"output_cells": int(load.group(1)) if load else 0,
+            "sum_wire": sum_wire.group(1), "out_wire": out_wire.group(1),
+            "adc_cells": int(adc.group(1))}
+
+
+# ----------------------------------------------------------------------------
+# Terms at the output
+# ----------------------------------------------------------------------------
+
+def terms(cells, unit_farad, kelvin, noise):
+    """Output variance of one half from each source, given the ringamps'
+    output noise in each network (int1, int2, int2_hold) in volts rms."""
+    unit = unit_farad
+    kt = BOLTZMANN * kelvin
+
+    # 2kT/C a cycle on every switched capacitor
+    switched1 = (cells["cin"] + cells["cfb"] + cells["own1"] + cells["cross1"]) * unit
+    switched2 = (cells["c12"] + cells["own2"] + cells["cross2"]) * unit
+    result = {
+        "ktc_int1": output_variance(cells, unit, 2 * kt * switched1, 0.0),
+        "ktc_int2": output_variance(cells, unit, 0.0, 2 * kt * switched2),
+    }
+
+    # Ringamp noise at a phase end leaves charge on the capacitors that leave
+    # the summing node (it follows the output through the capacitive divider),
+    # and is sampled by the next branch: C12 takes int1's, Cfb int2's, and the
+    # ADC samples int2 holding.
+    feedback1 = (cells["ca"] + cells["own1"]) * unit
+    feedback2 = (cells["cb"] + cells["own2"]) * unit
+    leaving1 = (cells["cin"] + cells["cfb"] + cells["cross1"]) * unit
+    leaving2 = (cells["c12"] + cells["cross2"]) * unit
+    trapped1 = leaving1 * feedback1 / (feedback1 + leaving1)
+    trapped2 = leaving2 * feedback2 / (feedback2 + leaving2)
+    out1, out2, hold = noise["int1"], noise["int2"], noise["int2_hold"]
+    result["ringamp_int1"] = output_variance(cells, unit, (trapped1 * out1) ** 2,
+                                             (cells["c12"] * unit * out1) ** 2)
+    result["ringamp_int2"] = output_variance(cells, unit, (cells["cfb"] * unit * out2) ** 2,
+                                             (trapped2 * out2) ** 2)
+    result["ringamp_adc"] = hold ** 2
+    return result
 
 
 def main():
@@ -163,48 +227,29 @@ def main():
     if not header or not netlist or temp_text is None:
         raise NoiseError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
     kelvin = float(temp_text) + 273.15
-    spice_folder = Path(__file__).resolve().parent.parent / "spice"
+    root = Path(__file__).resolve().parent.parent
+    spice_folder = root / "spice"
 
     cells = loop_cells(spice_folder)
     unit = UNIT_PATTERN.search((spice_folder / "integrator.spice").read_text())
     if not unit:
         raise NoiseError("integrator.spice: no unit cell size found")
     unit = (unit.group(1), unit.group(2))
+    loads = output_loads(spice_folder, root / "benches" / "harness.inc")
 
-    # int1 integrates Cin, Cfb and its CMFB, int2 C12, Cd and its CMFB
-    inputs1 = cells["cin"] + cells["cfb"] + cells["own1"] + cells["cross1"]
-    inputs2 = cells["c12"] + cells["own2"] + cells["cross2"]
-    out1, unit_farad = ringamp_noise(folder, "int1", header, netlist, cells,
-                                     cells["ca"], inputs1, "2p", unit)
-    out2, _ = ringamp_noise(folder, "int2", header, netlist, cells,
-                            cells["cb"] + cells["cd"], inputs2, "1p", unit)
-
-    # 2kT/C a cycle is 2kTC of charge on every switched capacitor
-    kt = BOLTZMANN * kelvin
-    switched1 = inputs1 * unit_farad
-    switched2 = inputs2 * unit_farad
-    ktc = output_variance(cells, unit_farad, 2 * kt * switched1, 2 * kt * switched2)
-
-    # Ringamp noise at a phase end leaves charge on the switched capacitors
-    # as they leave the summing node (the summing node follows the output
-    # through the capacitive divider), and is sampled directly by the next
-    # branch: C12 takes int1's, Cfb and the ADC take int2's.
-    feedback1 = cells["ca"] * unit_farad
-    feedback2 = (cells["cb"] + cells["cd"]) * unit_farad
-    trapped1 = switched1 * feedback1 / (feedback1 + switched1)
-    trapped2 = switched2 * feedback2 / (feedback2 + switched2)
-    charge1 = (trapped1 * out1) ** 2 + (cells["cfb"] * unit_farad * out2) ** 2
-    charge2 = (trapped2 * out2) ** 2 + (cells["c12"] * unit_farad * out1) ** 2
-    amplifier = output_variance(cells, unit_farad, charge1, charge2) + out2 ** 2
+    noise = {}
+    unit_farad = None
+    for label, network in networks(cells, loads).items():
+        noise[label], unit_farad = ringamp_noise(folder, label, header, netlist, network, unit)
+    variances = terms(cells, unit_farad, kelvin, noise)
 
     # two independent halves, unity DC gain refers the output to the input
-    differential = 2.0 * (ktc + amplifier)
     print(f"unit_ff = {unit_farad * 1e15:.2f}")
-    print(f"ringamp_int1_uvrms = {out1 * 1e6:.1f}")
-    print(f"ringamp_int2_uvrms = {out2 * 1e6:.1f}")
-    print(f"ktc_uvrms = {math.sqrt(2.0 * ktc) * 1e6:.1f}")
-    print(f"amplifier_uvrms = {math.sqrt(2.0 * amplifier) * 1e6:.1f}")
-    print(f"output_uvrms = {math.sqrt(differential) * 1e6:.1f}")
+    for label, value in noise.items():
+        print(f"ringamp_{label}_out_uvrms = {value * 1e6:.1f}")
+    for label, variance in variances.items():
+        print(f"{label}_uvrms = {math.sqrt(2.0 * variance) * 1e6:.1f}")
+    print(f"output_uvrms = {math.sqrt(2.0 * sum(variances.values())) * 1e6:.1f}")
     return 0
 
 

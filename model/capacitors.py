@@ -9,47 +9,20 @@ rounded units, on the output sampled once a clock period.
 """
 
 import argparse
-import cmath
 import math
 import sys
+
+from loop import coefficients, gain_db, ideal_coefficients, response
 
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
 
 CORNER_HZ = 200e3
-CLOCK_HZ = 10e6
 CELL_PF = 0.125
 UNIT_CELLS = 4              # Cin = Cfb = C12 = Cd
 CMFB_CELLS = 1              # each of the two CMFB capacitors of a half
 ROUNDING_LIMIT_DB = 0.1
-
-
-def ideal_coefficients(corner_hz=CORNER_HZ, clock_hz=CLOCK_HZ):
-    """a and b whose poles are the analog Butterworth pair mapped by z = exp(sT)."""
-    period = 1.0 / clock_hz
-    omega = 2.0 * math.pi * corner_hz
-    pole = omega * cmath.exp(1j * 3.0 * math.pi / 4.0)
-    z_pole = cmath.exp(pole * period)
-    a = 1.0 / abs(z_pole) ** 2 - 1.0
-    b = 2.0 + a - 2.0 * (1.0 + a) * z_pole.real
-    return a, b
-
-
-def response(a, b, frequency_hz, clock_hz=CLOCK_HZ):
-    """H(z) = +b z^-1 / (((1 + a) - z^-1) (1 - z^-1) + b z^-1) on the unit circle."""
-    z_inv = cmath.exp(-2j * math.pi * frequency_hz / clock_hz)
-    return b * z_inv / (((1.0 + a) - z_inv) * (1.0 - z_inv) + b * z_inv)
-
-
-def gain_db(a, b, frequency_hz):
-    return 20.0 * math.log10(abs(response(a, b, frequency_hz)))
-
-
-def coefficients(cells):
-    a = cells["cd"] / cells["cb"]
-    b = cells["c12"] * cells["cfb"] / (cells["ca"] * cells["cb"])
-    return a, b
 
 
 def round_units(unit=UNIT_CELLS):
