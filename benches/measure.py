@@ -117,6 +117,8 @@ def _waveform(time, values):
         raise MeasureError(f"time and values differ in shape: {time.shape} and {values.shape}")
     if len(time) < 2:
         raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not finite")
     return time, values
 
 
@@ -157,38 +159,43 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def settling_times(time, values, starts, ends, tolerance):
-    """For each phase, time from its start until the waveform last leaves the band of
-    +-tolerance around its value at the phase's end."""
+def settling_time(time, values, start, window, stop, tolerance, limit, span=50e-9):
+    """Time from a phase edge at start until the waveform enters, and then stays
+    in, the band of +-tolerance around its settled value, the mean over the last
+    span before stop (the clock held after the edge). Returns the time and the
+    settled value."""
     time, values = _waveform(time, values)
-    starts = np.atleast_1d(np.asarray(starts, dtype=float))
-    ends = np.atleast_1d(np.asarray(ends, dtype=float))
-    if starts.shape != ends.shape:
-        raise MeasureError(f"{starts.size} phase starts and {ends.size} phase ends")
-    if tolerance <= 0:
-        raise MeasureError(f"tolerance {tolerance:g} must be positive")
+    if not all(math.isfinite(number) for number in (start, window, stop, tolerance, limit, span)):
+        raise MeasureError(f"start {start}, window {window}, stop {stop}, tolerance {tolerance}, "
+                           f"limit {limit} and span {span} must be finite")
+    if tolerance <= 0 or window <= 0 or span <= 0:
+        raise MeasureError(f"tolerance {tolerance:g}, window {window:g} s and span {span:g} s must be positive")
+    if start + window > stop - span:
+        raise MeasureError(f"the hold to {stop:g} s leaves no settled span after the window {start:g} s + {window:g} s")
 
-    result = np.empty(starts.size)
-    for index, (start, end) in enumerate(zip(starts, ends)):
-        window_time, window_values = _window(time, values, start, end)
-        final = window_values[-1]
-        outside = np.flatnonzero(np.abs(window_values - final) > tolerance)
-        if outside.size == 0:
-            result[index] = 0.0
-            continue
+    held_time, held_values = _window(time, values, stop - span, stop)
+    area = np.sum((held_values[1:] + held_values[:-1]) * np.diff(held_time)) / 2
+    final = float(area / span)
+    if np.max(np.abs(held_values - final)) > tolerance:
+        raise MeasureError(f"the output moves {np.ptp(held_values) * 1e3:.3g} mV over the last {span * 1e9:g} ns "
+                           f"of the hold to {stop:g} s, so it has no settled value")
 
-        # The last point is the final value itself, so a later point always exists.
-        last = outside[-1]
-        edge = final + math.copysign(tolerance, window_values[last] - final)
-        slope = (window_time[last + 1] - window_time[last]) / (window_values[last + 1] - window_values[last])
-        result[index] = window_time[last] + (edge - window_values[last]) * slope - start
-    return result
+    edge_time, edge_values = _window(time, values, start, stop)
+    outside = np.flatnonzero(np.abs(edge_values - final) > tolerance)
+    if outside.size == 0:
+        return 0.0, final
 
+    # The settled span lies inside the band, so a later point always exists.
+    last = outside[-1]
+    edge = final + math.copysign(tolerance, edge_values[last] - final)
+    slope = (edge_time[last + 1] - edge_time[last]) / (edge_values[last + 1] - edge_values[last])
+    settled = edge_time[last] + (edge - edge_values[last]) * slope - start
 
-def worst_settling_time(time, values, starts, ends, tolerance):
-    if len(np.atleast_1d(starts)) == 0:
-        raise MeasureError("no phases to judge settling over")
-    return float(np.max(settling_times(time, values, starts, ends, tolerance)))
+    # An output outside the band when its window ends must read over the limit,
+    # even where the window is shorter than the limit (int2 until the ADC holds).
+    if settled > window:
+        settled = max(settled, limit + settled - window)
+    return float(settled), final
 
 
 def ripple(time, values, start, stop):

@@ -8,6 +8,7 @@ figures as name = value lines. Usage: post.py BENCH [FOLDER]."""
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,8 @@ PERIOD = 1.0 / CLOCK_HZ
 ADC_SETTLE = 1e-9           # held value read 1 ns after the ADC switch opens
 TOLERANCE = 1e-3            # settling band of the integrator outputs
 SWITCH_GUARD = 1e-9         # a phase's switches begin to open before its line crosses vdd/2
+HOLD_HISTORY = 4            # running phases before a hold that give its windows
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "filter.limits.toml"
 
 
 def supply_volts():
@@ -85,32 +88,74 @@ def function(folder):
     }
 
 
+def row_limit(figure):
+    """The locked max of the row that reads figure, in seconds for a figure in ns."""
+    try:
+        rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"{LIMITS}: {error}") from None
+    limits = [row["max"] for row in rows if row.get("figure") == figure and "max" in row]
+    if len(limits) != 1:
+        raise measure.MeasureError(f"{LIMITS}: {len(limits)} rows with a max read {figure}")
+    return limits[0] * 1e-9
+
+
 def settling(folder):
     table = measure.read_table(folder / "settling.txt")
     threshold = supply_volts() / 2
+    end = table.time[-1]
 
-    def phases(name, start, end_name=None, guard=SWITCH_GUARD):
-        rises = measure.edge_times(table.time, table[name], threshold, "rise")
-        falls = measure.edge_times(table.time, table[end_name or name], threshold, "fall")
-        rises = rises[rises >= start]
-        ends = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
-        return rises[:ends.size], ends - guard
+    def edges(name, direction):
+        return measure.edge_times(table.time, table[name], threshold, direction)
 
-    def worst(columns, starts, ends):
-        return max(measure.worst_settling_time(table.time, table[column], starts, ends, TOLERANCE)
-                   for column in columns)
+    def held_phase(name):
+        """The phase that runs on with the clock stopped, where it stops, and the
+        running phases before it."""
+        rises, falls = edges(name, "rise"), edges(name, "fall")
+        nexts = np.array([falls[falls > rise][0] if np.any(falls > rise) else end for rise in rises])
+        held = np.flatnonzero(nexts - rises > 1.5 * PERIOD)
+        if held.size != 1:
+            raise measure.MeasureError(f"{held.size} held phases of {name}, one needed")
+        index = held[0]
+        running = np.arange(max(index - HOLD_HISTORY, 0), index)
+        running = running[nexts[running] - rises[running] < PERIOD]
+        if running.size < HOLD_HISTORY - 1:
+            raise measure.MeasureError(f"{running.size} running phases of {name} before its hold, "
+                                       f"{HOLD_HISTORY - 1} needed")
+        stop = nexts[index] - SWITCH_GUARD if nexts[index] < end else end
+        return rises[index], stop, rises[running]
 
-    p1_starts, p1_ends = phases("v(xdut.p1)", 2.9e-6)
-    p2_starts, p2_ends = phases("v(xdut.p2)", 2.9e-6)
-    adc_starts, adc_ends = phases("v(xdut.p2)", 2.9e-6, "v(sample)")
-    int1 = worst(("v(xdut.v1p)", "v(xdut.v1n)"), p2_starts, p2_ends)
-    int2_p1 = worst(("v(voutp)", "v(voutn)"), p1_starts, p1_ends)
-    int2_p2 = worst(("v(voutp)", "v(voutn)"), adc_starts, adc_ends)
+    def window(rises, name):
+        """Median time from the running phases' edges to the next fall of name."""
+        falls = edges(name, "fall")
+        lengths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+        if len(lengths) != len(rises) or max(lengths) > PERIOD / 2:
+            raise measure.MeasureError(f"{name} does not fall within half a period of every running phase edge")
+        return float(np.median(lengths)) - SWITCH_GUARD
+
+    def worst(columns, start, length, stop, figure):
+        limit = row_limit(figure)
+        found = [measure.settling_time(table.time, table[column], start, length, stop, TOLERANCE, limit)
+                 for column in columns]
+        errors = [measure.sample(table.time, table[column], start + length)[0] - final
+                  for column, (_, final) in zip(columns, found)]
+        return max(time for time, _ in found), max(errors, key=abs)
+
+    p1_start, p1_stop, p1_running = held_phase("v(xdut.p1)")
+    p2_start, p2_stop, p2_running = held_phase("v(xdut.p2)")
+    p1_window = window(p1_running, "v(xdut.p1)")
+    p2_window = window(p2_running, "v(xdut.p2)")
+    adc_window = window(p2_running, "v(sample)")
+
+    int1, _ = worst(("v(xdut.v1p)", "v(xdut.v1n)"), p2_start, p2_window, p2_stop, "settling.int1_settle_ns")
+    int2_p1, _ = worst(("v(voutp)", "v(voutn)"), p1_start, p1_window, p1_stop, "settling.int2_settle_ns")
+    int2_p2, adc_error = worst(("v(voutp)", "v(voutn)"), p2_start, adc_window, p2_stop, "settling.int2_settle_ns")
     return {
         "int1_settle_ns": int1 * 1e9,
         "int2_settle_p1_ns": int2_p1 * 1e9,
         "int2_settle_p2_ns": int2_p2 * 1e9,
         "int2_settle_ns": max(int2_p1, int2_p2) * 1e9,
+        "int2_error_at_adc_mv": adc_error * 1e3,
     }
 
 

@@ -261,58 +261,83 @@ def test_thd_rejects_folding_onto_fundamental():
 # ----------------------------------------------------------------------------
 
 TAU = 2e-9
+LIMIT = 40e-9
 
 
-def settling_waveform(steps, sign=1.0):
-    """One 50 ns phase each, starting at k*50 ns, an exponential from step toward 0.6 V."""
-    time = np.linspace(0, 50e-9 * len(steps), 20001)
-    values = np.empty_like(time)
-    for index, step in enumerate(steps):
-        inside = (time >= index * 50e-9) & (time <= (index + 1) * 50e-9)
-        values[inside] = 0.6 + sign * step * np.exp(-(time[inside] - index * 50e-9) / TAU)
-    starts = np.arange(len(steps)) * 50e-9
-    return time, values, starts, starts + 45e-9
+def held_exponential(step, tau, sign=1.0, final=0.6):
+    """Flat until a phase edge at 100 ns, then an exponential from step away toward
+    final, on to the end of a 300 ns hold."""
+    time = np.linspace(0, 400e-9, 40001)
+    values = np.full_like(time, final + sign * step)
+    after = time >= 100e-9
+    values[after] = final + sign * step * np.exp(-(time[after] - 100e-9) / tau)
+    return time, values
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_settling_exponential(sign):
-    time, values, starts, ends = settling_waveform([0.15, 0.05], sign)
-    found = measure.settling_times(time, values, starts, ends, 1e-3)
-    # the band is centred on the value at the phase end, 0.6 V plus a tiny residue
-    expected = [TAU * math.log(0.15 / 1e-3), TAU * math.log(0.05 / 1e-3)]
-    assert found == pytest.approx(expected, rel=2e-3)
+    time, values = held_exponential(0.15, TAU, sign)
+    found, final = measure.settling_time(time, values, 100e-9, 45e-9, 400e-9, 1e-3, LIMIT)
+    assert final == pytest.approx(0.6, abs=1e-9)
+    assert found == pytest.approx(TAU * math.log(0.15 / 1e-3), rel=2e-3)
 
 
-@pytest.mark.parametrize("order", [[0.15, 0.05], [0.05, 0.15]])
-def test_worst_settling_either_order(order):
-    time, values, starts, ends = settling_waveform(order)
-    worst = measure.worst_settling_time(time, values, starts, ends, 1e-3)
-    assert worst == pytest.approx(TAU * math.log(0.15 / 1e-3), rel=2e-3)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_short_at_window_end_reads_over_limit(sign):
+    # 2 mV short when the ADC holds 39.6 ns after the edge, settled 1 mV later
+    window = 39.6e-9
+    tau = window / math.log(0.15 / 2e-3)
+    time, values = held_exponential(0.15, tau, sign)
+    found, _ = measure.settling_time(time, values, 100e-9, window, 400e-9, 1e-3, LIMIT)
+    true = tau * math.log(0.15 / 1e-3)
+    assert found > LIMIT
+    assert found == pytest.approx(true + LIMIT - window, rel=2e-3)
+
+
+def test_settling_not_capped_by_a_long_window():
+    tau = 12e-9
+    time, values = held_exponential(0.15, tau)
+    found, _ = measure.settling_time(time, values, 100e-9, 45e-9, 400e-9, 1e-3, LIMIT)
+    assert found == pytest.approx(tau * math.log(0.15 / 1e-3), rel=2e-3)
+    assert found > 55e-9
 
 
 def test_settling_counts_the_last_exit():
     # settled at once, then a kick out of the band at 20 ns that is gone by 25 ns
-    time = np.linspace(0, 50e-9, 5001)
+    time = np.linspace(0, 200e-9, 20001)
     values = np.full_like(time, 0.9)
     kick = (time > 20e-9) & (time < 25e-9)
     values[kick] = 0.9 + 0.01 * np.sin(np.pi * (time[kick] - 20e-9) / 5e-9)
-    found = measure.settling_times(time, values, [0.0], [50e-9], 1e-3)[0]
+    found, _ = measure.settling_time(time, values, 0.0, 45e-9, 200e-9, 1e-3, LIMIT)
     last_exit = 25e-9 - 5e-9 / np.pi * math.asin(0.1)
     assert found == pytest.approx(last_exit, abs=2e-11)
 
 
-def test_settling_already_settled_and_bad_windows():
-    time = np.linspace(0, 100e-9, 101)
-    values = np.full_like(time, 0.9)
-    assert measure.settling_times(time, values, [10e-9], [60e-9], 1e-3)[0] == 0.0
-    with pytest.raises(MeasureError, match="window"):
-        measure.settling_times(time, values, [60e-9], [10e-9], 1e-3)
-    with pytest.raises(MeasureError, match="not inside"):
-        measure.settling_times(time, values, [60e-9], [110e-9], 1e-3)
-    with pytest.raises(MeasureError, match="phase ends"):
-        measure.settling_times(time, values, [10e-9, 20e-9], [60e-9], 1e-3)
-    with pytest.raises(MeasureError, match="no phases"):
-        measure.worst_settling_time(time, values, [], [], 1e-3)
+def test_settling_needs_a_settled_hold():
+    time, values = held_exponential(0.15, TAU)
+    drifting = values + 1e5 * (time - 100e-9).clip(0)
+    with pytest.raises(MeasureError, match="no settled value"):
+        measure.settling_time(time, drifting, 100e-9, 45e-9, 400e-9, 1e-3, LIMIT)
+    with pytest.raises(MeasureError, match="no settled span"):
+        measure.settling_time(time, values, 100e-9, 45e-9, 160e-9, 1e-3, LIMIT)
+
+
+@pytest.mark.parametrize("start, window, stop, tolerance", [
+    (100e-9, 45e-9, 410e-9, 1e-3), (-10e-9, 45e-9, 400e-9, 1e-3), (math.nan, 45e-9, 400e-9, 1e-3),
+    (100e-9, math.nan, 400e-9, 1e-3), (100e-9, 45e-9, 400e-9, 0.0), (100e-9, -45e-9, 400e-9, 1e-3)])
+def test_settling_bad_arguments(start, window, stop, tolerance):
+    time, values = held_exponential(0.15, TAU)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, values, start, window, stop, tolerance, LIMIT)
+
+
+def test_settling_garbled_waveform():
+    time, values = held_exponential(0.15, TAU)
+    with pytest.raises(MeasureError, match="shape"):
+        measure.settling_time(time, values[:-1], 100e-9, 45e-9, 400e-9, 1e-3, LIMIT)
+    values[-100] = math.nan
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, values, 100e-9, 45e-9, 400e-9, 1e-3, LIMIT)
 
 
 def test_ripple_peak_to_peak():
@@ -397,3 +422,87 @@ def test_post_garbled_table_fails(response_folder):
 def test_post_needs_supply_and_bench(response_folder):
     assert run_post("response", response_folder, vdd=None).returncode != 0
     assert run_post("noise", response_folder).returncode != 0
+
+
+def settling_table(folder, p1_taus, p2_taus, int1_tau=3e-9, adc_short=None):
+    """A settling bench's table: five running periods, p1 held high from 552 ns
+    to 898 ns, then p2 held low from 902 ns to the end. int1 settles after the
+    held p2, int2 after the held p1 and again after the held p2, each half
+    (p, n) with its own time constant."""
+    time = np.arange(0, 1200e-9, 0.05e-9)
+    phase = time % PERIOD
+    p2 = (phase > 2e-9) & (phase < 48e-9)
+    p1 = (phase > 52e-9) & (phase < 98e-9)
+    sample = (phase > 2e-9) & (phase < 44e-9)
+    p1 = np.where(time > 500e-9, (time > 552e-9) & (time < 898e-9), p1)
+    p2 = np.where(time > 500e-9, time > 902e-9, p2)
+    sample = np.where(time > 500e-9, time > 902e-9, sample)
+
+    def exponential(start, step, tau, sign):
+        after = time >= start
+        return np.where(after, sign * step * np.exp(-(time - start) / tau * after), 0.0)
+
+    int1 = 0.9 + np.where(time >= 902e-9, 0.1, 0.0) + exponential(902e-9, 0.1, int1_tau, -1)
+    columns = {"v(xdut.v1p)": int1, "v(xdut.v1n)": 1.8 - int1}
+    for column, sign, p1_tau, p2_tau in zip(("v(voutp)", "v(voutn)"), (1, -1), p1_taus, p2_taus):
+        level = np.where(time >= 552e-9, 0.2, 0.0)
+        p1_swing = exponential(552e-9, 0.15, p1_tau, -1) * (time < 902e-9)
+        p2_kick = exponential(902e-9, 0.2, p2_tau, -1)
+        columns[column] = 0.9 + sign * (level + p1_swing + p2_kick)
+
+    names = ["time", "v(xdut.p1)", "v(xdut.p2)", "v(sample)", *columns]
+    lines = [time, 1.8 * p1, 1.8 * p2, 1.8 * sample, *columns.values()]
+    return write_table(folder / "settling.txt", names, lines)
+
+
+def settle(step, tau):
+    """Settling time in ns. The phase lines switch between points 0.05 ns apart,
+    so the edges found can be up to 0.05 ns late."""
+    return tau * math.log(step / 1e-3) * 1e9
+
+
+@pytest.mark.parametrize("p1_taus, p2_taus", [((4e-9, 3e-9), (2.5e-9, 2e-9)),
+                                              ((2e-9, 2.5e-9), (3e-9, 5e-9))])
+def test_post_settling_edges_and_worst(tmp_path, p1_taus, p2_taus):
+    settling_table(tmp_path, p1_taus, p2_taus)
+    done = run_post("settling", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    int2_p1 = max(settle(0.15, tau) for tau in p1_taus)
+    int2_p2 = max(settle(0.2, tau) for tau in p2_taus)
+    assert found["int1_settle_ns"] == pytest.approx(settle(0.1, 3e-9), abs=0.05)
+    assert found["int2_settle_p1_ns"] == pytest.approx(int2_p1, abs=0.05)
+    assert found["int2_settle_p2_ns"] == pytest.approx(int2_p2, abs=0.05)
+    assert found["int2_settle_ns"] == pytest.approx(max(int2_p1, int2_p2), abs=0.05)
+    assert abs(found["int2_error_at_adc_mv"]) < 0.1
+
+
+def test_post_settling_short_when_the_adc_holds(tmp_path):
+    # the ADC holds 41 ns after p2 rises (less the 1 ns guard), 2 mV short there
+    tau = 41e-9 / math.log(0.2 / 2e-3)
+    settling_table(tmp_path, (3e-9, 3e-9), (tau, 2e-9))
+    done = run_post("settling", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["int2_settle_p2_ns"] > 40
+    assert found["int2_settle_ns"] == found["int2_settle_p2_ns"]
+    assert found["int2_error_at_adc_mv"] == pytest.approx(-2.0, rel=0.03)
+
+
+def test_post_settling_without_a_hold_fails(tmp_path):
+    path = settling_table(tmp_path, (3e-9, 3e-9), (2e-9, 2e-9))
+    table = measure.read_table(path)
+    running = table.time < 500e-9
+    write_table(path, table.names, [column[running] for column in table.data.T])
+    done = run_post("settling", tmp_path)
+    assert done.returncode != 0
+    assert "held phases" in done.stderr
+    assert done.stdout == ""
+
+
+def test_post_settling_missing_column_fails(tmp_path):
+    path = settling_table(tmp_path, (3e-9, 3e-9), (2e-9, 2e-9))
+    path.write_text(path.read_text().replace("v(voutn)", "v(outn)", 1))
+    done = run_post("settling", tmp_path)
+    assert done.returncode != 0
+    assert "no column v(voutn)" in done.stderr
