@@ -5,9 +5,10 @@
 CONFIG  := signoff/filter.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF := signoff
 
-.PHONY: all build function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+.PHONY: all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -24,6 +25,14 @@ build/sequencer.vvp: rtl/sequencer.sv
 build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# int1's GDS and its plot doc/int1_layout.png; needs a Python with klayout
+layout:
+	$(KLAYOUT_PYTHON) layout/int1.py
 
 # ----------------------------------------------------------------------------
 # Benches while designing

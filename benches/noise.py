@@ -21,6 +21,7 @@ from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
 CELLS_PATTERN = re.compile(r"\b(int_cells|own_cells|cross_cells|cells)\s*=\s*(\d+)")
+MULTIPLIER_PATTERN = re.compile(r"^\s*(x\w+)\s.*cap_mim_m3_1\b.*\bm=(\d+)", re.IGNORECASE)
 UNIT_PATTERN = re.compile(r"cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)")
 
 
@@ -46,16 +47,26 @@ def instance_cells(path):
     return counts
 
 
+def instance_multipliers(path):
+    """The m of each capacitor instance of a flat, drawn integrator netlist."""
+    counts = {}
+    for line in Path(path).read_text().splitlines():
+        match = MULTIPLIER_PATTERN.match(line)
+        if match:
+            counts[match.group(1).lower()] = int(match.group(2))
+    return counts
+
+
 def loop_cells(spice_folder):
-    int1 = instance_cells(Path(spice_folder) / "int1.spice")
+    int1 = instance_multipliers(Path(spice_folder) / "int1.spice")
     int2 = instance_cells(Path(spice_folder) / "int2.spice")
     try:
         cells = {
-            "ca": int1["int_cells"][0],
-            "own1": int1["own_cells"][0],
-            "cross1": int1["cross_cells"][0],
-            "cin": int1["cells"][0],
-            "cfb": int1["cells"][1],
+            "ca": int1["xintp"],
+            "own1": int1["xownp"],
+            "cross1": int1["xcrossp"],
+            "cin": int1["xcinp"],
+            "cfb": int1["xcfbp"],
             "cb": int2["int_cells"][0],
             "own2": int2["own_cells"][0],
             "cross2": int2["cross_cells"][0],

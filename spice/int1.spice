@@ -1,20 +1,81 @@
 * ============================================================================
 * int1.spice  first integrator, integrating on p2
 * ============================================================================
+* Drawn by layout/int1.py, so kit devices only: the integrator core and both
+* branches written out flat, with no parameters and no estimated wire loads.
 * CA of 45 cells. Cin samples the input and Cfb the filter output in p1.
 * Cfb is crossed (the P half samples v2n) to close the loop negatively.
+* Unit cell: cap_mim_m3_1 at w = l = 7.75 um, top plate first.
 
 .subckt int1 vinp vinn v2p v2n outp outn vcm vtop
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
-xcore     sump sumn outp outn vcm vtop
-+         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
-+         integrator int_cells=45 own_cells=1 cross_cells=1
+* ----------------------------------------------------------------------------
+* Integrator core
+* ----------------------------------------------------------------------------
 
-xcin      vinp vinn sump sumn vtop
-+         p1 p1b p1d p1db p2 p2b p2d p2db vdd vss  branch cells=4
+* ringamps, one a half
+xampp     sump outp vdd vss  ringamp
+xampn     sumn outn vdd vss  ringamp
 
-xcfb      v2n v2p sump sumn vtop
-+         p1 p1b p1d p1db p2 p2b p2d p2db vdd vss  branch cells=4
+* integrating capacitors, CA
+xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=45
+xintn     sumn outn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=45
+
+* output loads, see integrator.spice
+xloadp    outp vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xloadn    outn vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+
+* reset across CA
+xrstp     sump outp  rst rstb vdd vss  tgate
+xrstn     sumn outn  rst rstb vdd vss  tgate
+
+* damping and CMFB, P half
+xownp     topp ownp    sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
+xcrossp   topp crossp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
+xtopsump  topp sump    p2 p2b    vdd vss  tgate
+xtopvtp   topp vtop    p1 p1b    vdd vss  tgate
+xownoutp  ownp outp    p2d p2db  vdd vss  tgate
+xownvcmp  ownp vcm     p1d p1db  vdd vss  tgate
+xcrossop  crossp outn  p2d p2db  vdd vss  tgate
+xcrossvp  crossp vcm   p1d p1db  vdd vss  tgate
+
+* damping and CMFB, N half
+xownn     topn ownn    sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
+xcrossn   topn crossn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
+xtopsumn  topn sumn    p2 p2b    vdd vss  tgate
+xtopvtn   topn vtop    p1 p1b    vdd vss  tgate
+xownoutn  ownn outn    p2d p2db  vdd vss  tgate
+xownvcmn  ownn vcm     p1d p1db  vdd vss  tgate
+xcrosson  crossn outp  p2d p2db  vdd vss  tgate
+xcrossvn  crossn vcm   p1d p1db  vdd vss  tgate
+
+* ----------------------------------------------------------------------------
+* Input branch Cin
+* ----------------------------------------------------------------------------
+
+xcinp     cintopp cinbotp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcinn     cintopn cinbotn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcinsp    cinbotp vinp     p1d p1db  vdd vss  tgate
+xcinsn    cinbotn vinn     p1d p1db  vdd vss  tgate
+xcintp    cintopp vtop     p1 p1b    vdd vss  tgate
+xcintn    cintopn vtop     p1 p1b    vdd vss  tgate
+xcinip    cintopp sump     p2 p2b    vdd vss  tgate
+xcinin    cintopn sumn     p2 p2b    vdd vss  tgate
+xcinshort cinbotp cinbotn  p2d p2db  vdd vss  tgate
+
+* ----------------------------------------------------------------------------
+* Feedback branch Cfb, crossed
+* ----------------------------------------------------------------------------
+
+xcfbp     cfbtopp cfbbotp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcfbn     cfbtopn cfbbotn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcfbsp    cfbbotp v2n      p1d p1db  vdd vss  tgate
+xcfbsn    cfbbotn v2p      p1d p1db  vdd vss  tgate
+xcfbtp    cfbtopp vtop     p1 p1b    vdd vss  tgate
+xcfbtn    cfbtopn vtop     p1 p1b    vdd vss  tgate
+xcfbip    cfbtopp sump     p2 p2b    vdd vss  tgate
+xcfbin    cfbtopn sumn     p2 p2b    vdd vss  tgate
+xcfbshort cfbbotp cfbbotn  p2d p2db  vdd vss  tgate
 
 .ends int1

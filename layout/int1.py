@@ -1,0 +1,592 @@
+# ============================================================================
+# int1.py  layout of the first integrator, int1
+# ============================================================================
+# Writes build/gds/int1.gds and the plot doc/int1_layout.png.
+# Run: $PYTHON_EXE layout/int1.py   (or make layout)
+
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "int1.gds"
+PNG = ROOT / "doc" / "int1_layout.png"
+
+# ----------------------------------------------------------------------------
+# Device sizes, um
+# ----------------------------------------------------------------------------
+
+UNIT_SIDE        = 7.75
+INTEGRATING      = 45
+LOAD             = 4
+BRANCH           = 4
+OWN              = 1
+CROSS            = 1
+
+TGATE_NFET       = (5.0, 0.5)
+TGATE_PFET       = (12.0, 0.35)
+
+# ringamp MOSFETs: name, kind, w, l, drain, gate, source; mp1 in fingers
+RINGAMP_NFETS = [
+    ("mn1", "nfet",    8.0,  1.0, "x1",  "in", "vss"),
+    ("mn4", "nfetlvt", 0.5,  1.0, "x1",  "x1", "vss"),
+    ("mn2", "nfetlvt", 1.0,  0.5, "xn",  "x1", "vss"),
+    ("mn3", "nfetlvt", 0.42, 1.0, "out", "xn", "vss"),
+]
+RINGAMP_PFETS = [
+    ("mp1a", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
+    ("mp1b", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
+    ("mp1c", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
+    ("mp1d", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
+    ("mp4",  "pfetlvt", 1.0, 1.0, "x1",  "x1", "vdd"),
+    ("mp2",  "pfetlvt", 2.0, 0.5, "xp",  "x1", "vdd"),
+    ("mp3",  "pfetlvt", 1.2, 1.0, "out", "xp", "vdd"),
+]
+
+# res_high_po at w = 0.35: name, l, top end, bottom end
+RINGAMP_RESISTORS = [
+    ("rb",  12.0, "xp", "xn"),
+    ("rln", 60.0, "xn", "vss"),
+    ("rlp", 60.0, "xp", "vdd"),
+]
+RESISTOR_WIDTH = 0.35
+
+# Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
+# other one. The two bottom-plate shorts are split, one to each half.
+TGATES = [
+    ("sum{h}",    "out{h}",   "rst", "rstb"),
+    ("top{h}",    "sum{h}",   "p2",  "p2b"),
+    ("top{h}",    "vtop",     "p1",  "p1b"),
+    ("own{h}",    "out{h}",   "p2d", "p2db"),
+    ("own{h}",    "vcm",      "p1d", "p1db"),
+    ("cross{h}",  "out{o}",   "p2d", "p2db"),
+    ("cross{h}",  "vcm",      "p1d", "p1db"),
+    ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
+    ("cintop{h}", "vtop",     "p1",  "p1b"),
+    ("cintop{h}", "sum{h}",   "p2",  "p2b"),
+    ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
+    ("cfbtop{h}", "vtop",     "p1",  "p1b"),
+    ("cfbtop{h}", "sum{h}",   "p2",  "p2b"),
+]
+SHORTS = {"p": ("cinbotp", "cinbotn", "p2d", "p2db"),
+          "n": ("cfbbotp", "cfbbotn", "p2d", "p2db")}
+
+PORTS = ["vinp", "vinn", "v2p", "v2n", "outp", "outn", "vcm", "vtop",
+         "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db",
+         "rst", "rstb", "vdd", "vss"]
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "met3pin": (70, 16), "met3label": (70, 5),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("int1")
+array_cell = layout.create_cell("int1_array")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+target = top
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    target.shapes(index[layer]).insert(
+        db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(layer, x, y, side):
+    x, y = nm(x) / 1000, nm(y) / 1000
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+class Half:
+    """Draws in coordinates whose x runs away from the centre line."""
+
+    def __init__(self, centre, sign):
+        self.centre = centre
+        self.sign = sign
+
+    def x(self, local):
+        return self.centre + self.sign * local
+
+    def box(self, layer, x1, y1, x2, y2):
+        box(layer, self.x(x1), y1, self.x(x2), y2)
+
+    def square(self, layer, x, y, side):
+        square(layer, self.x(x), y, side)
+
+
+
+# ----------------------------------------------------------------------------
+# Rows of the device strip, um
+# ----------------------------------------------------------------------------
+
+PTAP_Y      = 0.0
+NFET_Y      = 2.0
+NFET_TOP    = NFET_Y + max(w for _, _, w, *_ in RINGAMP_NFETS + [("", "", TGATE_NFET[0])])
+NWELL_Y     = NFET_TOP + 0.5
+PFET_Y      = NWELL_Y + 0.5
+PFET_TOP    = PFET_Y + max(w for _, _, w, *_ in RINGAMP_PFETS + [("", "", TGATE_PFET[0])])
+NTAP_Y      = PFET_TOP + 1.4
+NWELL_TOP   = NTAP_Y + 0.6 + 0.4
+BUS_Y       = NWELL_TOP + 1.0
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+STUB_WIDTH  = 0.3
+RESISTOR_Y  = PTAP_Y - 1.6
+HEAD_LENGTH = 2.3
+
+# connections to the bus: net -> list of x, and met2 stubs waiting for a track
+stubs = []          # (net, x, y from)
+drops = []          # (net, x, y from) met4 spines from the array
+
+
+def stub(net, x, y):
+    stubs.append((net, x, y))
+
+
+# ----------------------------------------------------------------------------
+# MOSFET
+# ----------------------------------------------------------------------------
+
+def contacts_along(y0, length, pitch=0.5, margin=0.06):
+    count = max(1, int((length - 2 * margin - 0.17) / pitch) + 1)
+    span = (count - 1) * pitch
+    first = y0 + length / 2 - span / 2
+    return [first + k * pitch for k in range(count)]
+
+
+def mosfet(half, x_source, kind, w, l, drain, gate, source):
+    """Vertical gate, source on the inner side. Returns the outer edge."""
+    upper = kind.startswith("p")
+    y0 = PFET_Y if upper else NFET_Y
+    x_gate = x_source + 0.15
+    x_drain = x_gate + l + 0.15
+    x_gate_stub = x_drain + 0.6
+
+    half.box("diff", x_source - 0.17, y0, x_drain + 0.17, y0 + w)
+    implant = "psdm" if upper else "nsdm"
+    half.box(implant, x_source - 0.3, y0 - 0.125, x_drain + 0.3, y0 + w + 0.125)
+    if kind.endswith("lvt"):
+        half.box("lvtn", x_source - 0.35, y0 - 0.18, x_drain + 0.35, y0 + w + 0.18)
+
+    # source and drain columns
+    rows = contacts_along(y0, w)
+    for x_column, net in ((x_source, source), (x_drain, drain)):
+        for y in rows:
+            half.square("licon", x_column, y, 0.17)
+            half.square("mcon", x_column, y, 0.17)
+        bottom = min(rows[0] - 0.165, y0 + w / 2 - 0.3)
+        top_edge = max(rows[-1] + 0.165, y0 + w / 2 + 0.3)
+        half.box("li", x_column - 0.085, bottom, x_column + 0.085, top_edge)
+        half.box("met1", x_column - 0.16, bottom, x_column + 0.16, top_edge)
+        half.square("via1", x_column, y0 + w / 2, 0.15)
+        stub(net, half.x(x_column), y0 + w / 2)
+
+    # gate and its head, below an nfet and above a pfet
+    head = max(l, 0.4)
+    x_centre = x_gate + l / 2
+    if upper:
+        y_head = y0 + w + 0.5
+        half.box("poly", x_gate, y0 - 0.13, x_gate + l, y_head)
+    else:
+        y_head = y0 - 0.5
+        half.box("poly", x_gate, y_head, x_gate + l, y0 + w + 0.13)
+    half.box("poly", x_centre - head / 2, y_head - 0.2, x_centre + head / 2, y_head + 0.2)
+    half.square("licon", x_centre, y_head, 0.17)
+    half.square("npc", x_centre, y_head, 0.37)
+    half.square("li", x_centre, y_head, 0.33)
+    half.square("mcon", x_centre, y_head, 0.17)
+    half.box("met1", x_centre - 0.2, y_head - 0.16, x_gate_stub + 0.16, y_head + 0.16)
+    half.square("via1", x_gate_stub, y_head, 0.15)
+    stub(gate, half.x(x_gate_stub), y_head)
+    return x_gate_stub
+
+
+# ----------------------------------------------------------------------------
+# res_high_po
+# ----------------------------------------------------------------------------
+
+def resistor(half, x, length, top_net, bottom_net):
+    y_top = RESISTOR_Y
+    y_body = y_top - HEAD_LENGTH
+    y_end = y_body - length
+    y_bottom = y_end - HEAD_LENGTH
+    half.box("poly", x - RESISTOR_WIDTH / 2, y_bottom, x + RESISTOR_WIDTH / 2, y_top)
+    half.box("polyres", x - RESISTOR_WIDTH / 2, y_end, x + RESISTOR_WIDTH / 2, y_body)
+    half.box("npc", x - 0.27, y_bottom - 0.095, x + 0.27, y_top + 0.095)
+    for y_head, net, outward in ((y_top - HEAD_LENGTH / 2, top_net, 0.0),
+                                 (y_bottom + HEAD_LENGTH / 2, bottom_net, 0.6)):
+        half.box("licon", x - 0.095, y_head - 1.0, x + 0.095, y_head + 1.0)
+        half.box("li", x - 0.175, y_head - 1.08, x + 0.175, y_head + 1.08)
+        for y in contacts_along(y_head - 1.0, 2.0):
+            half.square("mcon", x, y, 0.17)
+        half.box("met1", x - 0.175, y_head - 1.08, x + 0.175, y_head + 1.08)
+        if outward:
+            half.box("met1", x - 0.175, y_head - 0.16, x + outward + 0.16, y_head + 0.16)
+        half.square("via1", x + outward, y_head, 0.15)
+        stub(net, half.x(x + outward), y_head)
+    return y_bottom
+
+
+# ----------------------------------------------------------------------------
+# One half of the device strip
+# ----------------------------------------------------------------------------
+
+def draw_half(half, name):
+    other = "n" if name == "p" else "p"
+
+    def net(text):
+        text = text.format(h=name, o=other)
+        local = {"in": "sum" + name, "out": "out" + name, "x1": "x1" + name,
+                 "xn": "xn" + name, "xp": "xp" + name}
+        return local.get(text, text)
+
+    # ringamp, its input inverter next to the centre line
+    x = 0.8
+    nfets = list(RINGAMP_NFETS)
+    for pfet in RINGAMP_PFETS:
+        x_column = x
+        if nfets:
+            _, kind, w, l, d, g, s = nfets.pop(0)
+            x_column = mosfet(half, x_column, kind, w, l, net(d), net(g), net(s)) + 0.6
+        _, kind, w, l, d, g, s = pfet
+        x = mosfet(half, x_column + 0.17, kind, w, l, net(d), net(g), net(s)) + 1.0
+
+    # its resistors, below the strip
+    x += 0.5
+    x_resistors = x
+    bottom = 0.0
+    for _, length, top_net, bottom_net in RINGAMP_RESISTORS:
+        bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
+        x += 1.5
+    half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    half.box("psdm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    x += 1.0
+
+    # transmission gates
+    gates = [tuple(net(t) for t in gate) for gate in TGATES] + [SHORTS[name]]
+    for a, b, on, onb in gates:
+        x_pfet = mosfet(half, x, "nfetlvt", *TGATE_NFET, b, on, a) + 0.77
+        x = mosfet(half, x_pfet, "pfetlvt", *TGATE_PFET, b, onb, a) + 1.0
+    return x + 2.0, bottom
+
+
+def draw_taps(x1, x2):
+    box("tap", x1, PTAP_Y, x2, PTAP_Y + 0.6)
+    box("psdm", x1 - 0.125, PTAP_Y - 0.125, x2 + 0.125, PTAP_Y + 0.725)
+    box("tap", x1, NTAP_Y, x2, NTAP_Y + 0.6)
+    box("nsdm", x1 - 0.125, NTAP_Y - 0.125, x2 + 0.125, NTAP_Y + 0.725)
+    box("nwell", x1 - 0.4, NWELL_Y, x2 + 0.4, NWELL_TOP)
+    for y in (PTAP_Y + 0.3, NTAP_Y + 0.3):
+        count = int((x2 - x1 - 0.4) / 0.5) + 1
+        for k in range(count):
+            xc = x1 + 0.2 + 0.085 + k * 0.5
+            square("licon", xc, y, 0.17)
+            square("mcon", xc, y, 0.17)
+        box("li", x1 + 0.1, y - 0.165, x2 - 0.1, y + 0.165)
+        box("met1", x1 + 0.1, y - 0.2, x2 - 0.1, y + 0.2)
+    for x, inward in ((x1 + 0.6, 0.7), (x2 - 0.6, -0.7)):
+        square("via1", x, PTAP_Y + 0.3, 0.15)
+        stub("vss", x, PTAP_Y + 0.3)
+        square("via1", x + inward, NTAP_Y + 0.3, 0.15)
+        stub("vdd", x + inward, NTAP_Y + 0.3)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+
+ROWS, COLUMNS = 10, 12                   # inside the ring of dummies
+CAP_PITCH_X = UNIT_SIDE + 1.6            # bottom plates 1.2 um apart (capm.2b)
+
+UNIT_NETS = {
+    "A": ("sum{h}", "out{h}"), "L": ("out{h}", "vss"),
+    "I": ("cintop{h}", "cinbot{h}"), "F": ("cfbtop{h}", "cfbbot{h}"),
+    "O": ("top{h}", "own{h}"), "X": ("top{h}", "cross{h}"),
+    "D": ("vss", "vss"),
+}
+
+
+def array_plan():
+    """Unit type and half for every place, dummy ring included.
+
+    Each type takes groups of four places, mirrored about the centre line
+    (P and N) and about the centre row, so P and N share one centroid. The
+    odd units (one CA pair, own and cross) take the centre rows."""
+    grid = [["D"] * (COLUMNS + 2) for _ in range(ROWS + 2)]
+    halves = [[""] * (COLUMNS + 2) for _ in range(ROWS + 2)]
+    spans = {0: "AAAAAA", 1: "AAAAAA", 2: "AAAAAA", 3: "ALAALA", 4: "IFbIFa"}
+    assert spans[3].count("L") * 2 == LOAD and spans[4].count("I") * 2 == BRANCH
+    for row, span in spans.items():
+        for column, kind in enumerate(span):
+            even = (row + column) % 2 == 0
+            first = (row, column if even else COLUMNS - 1 - column)
+            mirror = (row, COLUMNS - 1 - first[1])
+            inverse = (ROWS - 1 - row, COLUMNS - 1 - first[1])
+            mirror_inverse = (ROWS - 1 - row, first[1])
+            if kind == "a":
+                places = [(first, "A", "p"), (mirror, "A", "n"),
+                          (inverse, "O", "p"), (mirror_inverse, "O", "n")]
+            elif kind == "b":
+                places = [(first, "X", "p"), (mirror, "X", "n"),
+                          (inverse, "D", ""), (mirror_inverse, "D", "")]
+            else:
+                places = [(first, kind, "p"), (mirror, kind, "n"),
+                          (inverse, kind, "p"), (mirror_inverse, kind, "n")]
+            for (r, c), unit, half in places:
+                grid[r + 1][c + 1] = unit
+                halves[r + 1][c + 1] = half
+    counts = {}
+    for r in range(ROWS + 2):
+        for c in range(COLUMNS + 2):
+            key = grid[r][c] + halves[r][c]
+            counts[key] = counts.get(key, 0) + 1
+    expected = {"A": INTEGRATING, "L": LOAD, "I": BRANCH, "F": BRANCH, "O": OWN, "X": CROSS}
+    for kind, count in expected.items():
+        assert counts.get(kind + "p") == count and counts.get(kind + "n") == count, (kind, counts)
+    return grid, halves
+
+
+def unit_nets(kind, half):
+    other = "n" if half == "p" else "p"
+    return tuple(n.format(h=half, o=other) for n in UNIT_NETS[kind])
+
+
+def draw_unit(x, y):
+    box("capm", x, y, x + UNIT_SIDE, y + UNIT_SIDE)
+    box("met3", x - 0.2, y - 0.2, x + UNIT_SIDE + 0.2, y + UNIT_SIDE + 0.2)
+    box("met4", x + 0.1, y + 0.1, x + UNIT_SIDE - 0.1, y + UNIT_SIDE - 0.1)
+    count = 9
+    for i in range(count):
+        for j in range(count):
+            square("via3", x + 0.6 + i * (UNIT_SIDE - 1.2) / (count - 1),
+                   y + 0.6 + j * (UNIT_SIDE - 1.2) / (count - 1), 0.2)
+
+
+def draw_array(centre, y_base):
+    """Rows from the top. Below each row runs a channel: met3 tracks for the
+    top plates of the row above, then met4 tracks for the bottom plates of
+    the row below. Top plate tracks run left to met4 spines, bottom plate
+    tracks right to met3 spines."""
+    grid, halves = array_plan()
+    rows, columns = len(grid), len(grid[0])
+    x_left = centre - (columns * CAP_PITCH_X - 1.6) / 2
+    column_x = [x_left + c * CAP_PITCH_X for c in range(columns)]
+    nets = [[unit_nets(grid[r][c], halves[r][c]) for c in range(columns)] for r in range(rows)]
+
+    def order(values):
+        return sorted(set(values), key=values.index)
+
+    # channel plan from the bottom up: channel k lies below row k - 1
+    channels = []
+    for k in range(rows, -1, -1):
+        tops = order([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
+        bottoms = order([nets[k][c][1] for c in range(columns)]) if k < rows else []
+        channels.append((k, tops, bottoms))
+
+    y = y_base
+    row_y = {}
+    top_tracks = []                    # (net, y, x stub)
+    bottom_tracks = []
+    for k, tops, bottoms in channels:
+        if k < rows:
+            # capm of row k sits here; the channel below it is done
+            row_y[k] = y
+            y += UNIT_SIDE
+        cursor = y + 0.8 + 0.2
+        if k < rows:
+            cursor = y + 1.6
+        centres_bottom = []
+        for net in reversed(bottoms):
+            centres_bottom.append((net, cursor))
+            cursor += TRACK_PITCH
+        if bottoms:
+            cursor += 0.8 if tops else 0.0
+        if k < rows and tops:
+            cursor = max(cursor, y + 1.6 + 0.2)
+        centres_top = []
+        for net in reversed(tops):
+            centres_top.append((net, cursor))
+            cursor += TRACK_PITCH
+        y = cursor - TRACK_PITCH + 0.2 + 1.5 if tops else cursor + 0.6
+        for net, yc in centres_bottom:
+            bottom_tracks.append((net, yc, k))
+        for net, yc in centres_top:
+            top_tracks.append((net, yc, k - 1))
+    y_array_top = y
+
+    # units and their stubs
+    for r in range(rows):
+        for c in range(columns):
+            x = column_x[c]
+            draw_unit(x, row_y[r])
+    xc = [x + UNIT_SIDE / 2 for x in column_x]
+    spine_left = {}
+    spine_right = {}
+    top_nets = order([n[0] for row in nets for n in row])
+    bottom_nets = order([n[1] for row in nets for n in row])
+    for i, net in enumerate(top_nets):
+        spine_left[net] = x_left - 2.0 - i * 1.2
+    x_right = column_x[-1] + UNIT_SIDE
+    for i, net in enumerate(bottom_nets):
+        spine_right[net] = x_right + 2.2 + i * 1.2
+
+    spans = {}
+    for net, yc, r in top_tracks:
+        cells = [c for c in range(columns) if nets[r][c][0] == net]
+        for c in cells:
+            box("met4", xc[c] - 0.3, yc - 0.2, xc[c] + 0.3, row_y[r] + 0.5)
+            square("via3", xc[c], yc, 0.2)
+        box("met3", spine_left[net] - 0.3, yc - TRACK_WIDTH / 2, xc[max(cells)] + 0.3, yc + TRACK_WIDTH / 2)
+        square("via3", spine_left[net], yc, 0.2)
+        spans.setdefault(("left", net), []).append(yc)
+    for net, yc, r in bottom_tracks:
+        cells = [c for c in range(columns) if nets[r][c][1] == net]
+        for c in cells:
+            box("met3", xc[c] - 0.3, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.3, yc + 0.2)
+            square("via3", xc[c], yc, 0.2)
+        box("met4", xc[min(cells)] - 0.3, yc - TRACK_WIDTH / 2, spine_right[net] + 0.3, yc + TRACK_WIDTH / 2)
+        square("via3", spine_right[net], yc, 0.2)
+        spans.setdefault(("right", net), []).append(yc)
+
+    # spines down to just above the array's base, then to the bus as met4
+    for (side, net), ys in spans.items():
+        if side == "left":
+            x = spine_left[net]
+            box("met4", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
+        else:
+            x = spine_right[net]
+            box("met3", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
+            square("via3", x, y_base - 0.7, 0.2)
+            box("met4", x - 0.3, y_base - 1.0, x + 0.3, y_base - 0.4)
+        drops.append((net, x, y_base - 0.7))
+    return (min(spine_left.values()) - 0.3, y_base - 1.0,
+            max(spine_right.values()) + 0.3, y_array_top)
+
+
+# ----------------------------------------------------------------------------
+# Bus
+# ----------------------------------------------------------------------------
+
+def bus_levels():
+    """One met3 track level for each net, shared by nets whose spans do not meet."""
+    reach = {}
+    for net, x, _ in stubs + drops:
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    for net in PORTS:
+        low, high = reach[net]
+        reach[net] = (min(low, x_min), high)
+    tracks = []
+    level = {}
+    for net in sorted(reach, key=lambda n: reach[n][0]):
+        low, high = reach[net]
+        for i, right in enumerate(tracks):
+            if right + 1.0 < low:
+                tracks[i] = high
+                level[net] = i
+                break
+        else:
+            level[net] = len(tracks)
+            tracks.append(high)
+    return reach, level, len(tracks)
+
+
+def draw_bus_levels():
+    _, _, count = bus_levels()
+    return BUS_Y + count * TRACK_PITCH
+
+
+def draw_bus():
+    reach, level, _ = bus_levels()
+    for net, (low, high) in reach.items():
+        y = BUS_Y + level[net] * TRACK_PITCH
+        box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
+        if net in PORTS:
+            box("met3pin", low - 0.3, y - TRACK_WIDTH / 2, low + 0.5, y + TRACK_WIDTH / 2)
+            top.shapes(index["met3label"]).insert(db.Text(net, db.Trans(nm(low + 0.1), nm(y))))
+    for net, x, y_from in stubs:
+        y = BUS_Y + level[net] * TRACK_PITCH
+        box("met2", x - STUB_WIDTH / 2, y_from - 0.16, x + STUB_WIDTH / 2, y + 0.2)
+        square("via2", x, y, 0.2)
+    for net, x, y_from in drops:
+        y = BUS_Y + level[net] * TRACK_PITCH
+        box("met4", x - 0.3, y - 0.2, x + 0.3, y_from + 0.3)
+        square("via3", x, y, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+PLOT_COLOURS = [
+    ("nwell", 0xd0d0d0), ("diff", 0x30a030), ("tap", 0x30a030), ("poly", 0xd03030),
+    ("li", 0x8060c0), ("met1", 0x3060e0), ("met2", 0xe060e0), ("met3", 0x20b0b0),
+    ("met4", 0xe0a020), ("capm", 0x805020),
+]
+
+
+def plot(path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(GDS))
+    view.clear_layers()
+    for name, colour in PLOT_COLOURS:
+        node = lay.LayerPropertiesNode()
+        node.source = "%d/%d@1" % LAYERS[name]
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 0
+        node.transparent = True
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    view.zoom_fit()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(path), 640, 980, 0, 0, 0, db.DBox(), False)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+centre = 0.0
+right_end, _ = draw_half(Half(centre, +1), "n")
+draw_half(Half(centre, -1), "p")
+x_min, x_max = centre - right_end, centre + right_end
+draw_taps(x_min, x_max)
+
+# The array is drawn from y = 0 in its own cell, and moved above the bus
+# once the bus height is known; its spine drops are moved with it.
+target = array_cell
+draw_array(centre, 0.0)
+target = top
+local_drops = list(drops)
+drops.clear()
+drops.extend((net, x, y + 1000.0) for net, x, y in local_drops)
+bus_top = draw_bus_levels()
+base = bus_top + 2.0
+drops.clear()
+drops.extend((net, x, y + base) for net, x, y in local_drops)
+draw_bus()
+top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(0, nm(base))))
+top.flatten(True)
+
+GDS.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(GDS))
+bbox = top.dbbox()
+print(f"int1: {bbox.width():.1f} um x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2")
+plot(PNG)
