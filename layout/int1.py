@@ -135,25 +135,50 @@ class Half:
 PTAP_Y      = 0.0
 NFET_Y      = 2.0
 NFET_TOP    = NFET_Y + max(w for _, _, w, *_ in RINGAMP_NFETS + [("", "", TGATE_NFET[0])])
-NWELL_Y     = NFET_TOP + 0.5
+LOCAL_Y     = NFET_TOP + 1.0
+LOCAL_PITCH = 1.0
+NWELL_Y     = LOCAL_Y + 3 * LOCAL_PITCH
 PFET_Y      = NWELL_Y + 0.5
 PFET_TOP    = PFET_Y + max(w for _, _, w, *_ in RINGAMP_PFETS + [("", "", TGATE_PFET[0])])
 NTAP_Y      = PFET_TOP + 1.4
 NWELL_TOP   = NTAP_Y + 0.6 + 0.4
 BUS_Y       = NWELL_TOP + 1.0
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
+ARRAY_PITCH = 1.4
 TRACK_WIDTH = 0.4
 STUB_WIDTH  = 0.3
 RESISTOR_Y  = PTAP_Y - 1.6
 HEAD_LENGTH = 2.3
 
-# connections to the bus: net -> list of x, and met2 stubs waiting for a track
-stubs = []          # (net, x, y from)
+# The ringamp's inner nets run on their own tracks between the nfet and pfet
+# rows, so their stubs stay short and away from the summing node and output.
+LOCAL_NETS = ["x1", "xn", "xp"]
+
+stubs = []          # (net, x, y from) met2 up to the bus
+local_stubs = []    # (net, x, y from) met2 to the tracks between the rows
 drops = []          # (net, x, y from) met4 spines from the array
 
 
 def stub(net, x, y):
-    stubs.append((net, x, y))
+    if net[:-1] in LOCAL_NETS:
+        local_stubs.append((net, x, y))
+    else:
+        stubs.append((net, x, y))
+
+
+def draw_local():
+    reach = {}
+    for net, x, _ in local_stubs:
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    for net, (low, high) in reach.items():
+        y = LOCAL_Y + LOCAL_NETS.index(net[:-1]) * LOCAL_PITCH
+        box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
+    for net, x, y_from in local_stubs:
+        y = LOCAL_Y + LOCAL_NETS.index(net[:-1]) * LOCAL_PITCH
+        box("met2", x - STUB_WIDTH / 2, min(y_from - 0.16, y - 0.2),
+            x + STUB_WIDTH / 2, max(y_from + 0.16, y + 0.2))
+        square("via2", x, y, 0.2)
 
 
 # ----------------------------------------------------------------------------
@@ -389,11 +414,15 @@ def draw_array(centre, y_base):
     def order(values):
         return sorted(set(values), key=values.index)
 
+    def shielded(values):
+        """P nets, then vss, then N nets, so vss runs between the halves."""
+        return sorted(set(values), key=lambda n: (1 if n == "vss" else 2 if n.endswith("n") else 0, values.index(n)))
+
     # channel plan from the bottom up: channel k lies below row k - 1
     channels = []
     for k in range(rows, -1, -1):
-        tops = order([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
-        bottoms = order([nets[k][c][1] for c in range(columns)]) if k < rows else []
+        tops = shielded([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
+        bottoms = shielded([nets[k][c][1] for c in range(columns)]) if k < rows else []
         channels.append((k, tops, bottoms))
 
     y = y_base
@@ -411,7 +440,7 @@ def draw_array(centre, y_base):
         centres_bottom = []
         for net in reversed(bottoms):
             centres_bottom.append((net, cursor))
-            cursor += TRACK_PITCH
+            cursor += ARRAY_PITCH
         if bottoms:
             cursor += 0.8 if tops else 0.0
         if k < rows and tops:
@@ -419,8 +448,8 @@ def draw_array(centre, y_base):
         centres_top = []
         for net in reversed(tops):
             centres_top.append((net, cursor))
-            cursor += TRACK_PITCH
-        y = cursor - TRACK_PITCH + 0.2 + 1.5 if tops else cursor + 0.6
+            cursor += ARRAY_PITCH
+        y = cursor - ARRAY_PITCH + 0.2 + 1.5 if tops else cursor + 0.6
         for net, yc in centres_bottom:
             bottom_tracks.append((net, yc, k))
         for net, yc in centres_top:
@@ -568,6 +597,7 @@ right_end, _ = draw_half(Half(centre, +1), "n")
 draw_half(Half(centre, -1), "p")
 x_min, x_max = centre - right_end, centre + right_end
 draw_taps(x_min, x_max)
+draw_local()
 
 # The array is drawn from y = 0 in its own cell, and moved above the bus
 # once the bus height is known; its spine drops are moved with it.
