@@ -7,6 +7,7 @@
 from pathlib import Path
 
 import klayout.db as db
+import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "int1.gds"
@@ -125,7 +126,6 @@ class Half:
 
     def square(self, layer, x, y, side):
         square(layer, self.x(x), y, side)
-
 
 
 # ----------------------------------------------------------------------------
@@ -533,11 +533,6 @@ def bus_levels():
     return reach, level, len(tracks)
 
 
-def draw_bus_levels():
-    _, _, count = bus_levels()
-    return BUS_Y + count * TRACK_PITCH
-
-
 def draw_bus():
     reach, level, _ = bus_levels()
     for net, (low, high) in reach.items():
@@ -568,7 +563,6 @@ PLOT_COLOURS = [
 
 
 def plot(path):
-    import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -604,13 +598,9 @@ draw_local()
 target = array_cell
 draw_array(centre, 0.0)
 target = top
-local_drops = list(drops)
-drops.clear()
-drops.extend((net, x, y + 1000.0) for net, x, y in local_drops)
-bus_top = draw_bus_levels()
-base = bus_top + 2.0
-drops.clear()
-drops.extend((net, x, y + base) for net, x, y in local_drops)
+_, _, levels = bus_levels()
+base = BUS_Y + levels * TRACK_PITCH + 2.0
+drops[:] = [(net, x, y + base) for net, x, y in drops]
 draw_bus()
 top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(0, nm(base))))
 top.flatten(True)

@@ -80,9 +80,10 @@ The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, th
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ringamp, tgate, integrator (with its sampled branch), int1, int2, clkgen, refgen, sequencer (co-simulation wrapper), filter |
+| layout/ | the klayout.db script that draws int1 (`make layout`) |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | benches/ | ngspice decks, the shared harness, the noise estimate and the measurement code |
 | model/ | the design script for the capacitor units |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (filter.toml, and int1.toml for the drawn int1), the locked limits and the pending list |
 | tests/ | tests of the measurement code |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, int1's layout (int1_layout.rst) and design failure notes |
