@@ -62,10 +62,14 @@ sequencer_sim: build/sequencer_tb.vvp
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build capacitors signoff pending unit
+test: build layout capacitors signoff pending unit
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# both configurations run even when the first fails
+signoff: build layout
+	status=0; \
+	$(SIGNOFF) run signoff/int1.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
