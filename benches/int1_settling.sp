@@ -83,7 +83,7 @@ cwvtop    vtop 0  50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.7u
+tran 0.1n 2.7u 1.6u
 wrdata int1_settling.txt v(clk) v(p2) v(v1p) v(v1n)
 .endc
 .end

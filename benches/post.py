@@ -23,6 +23,7 @@ TOLERANCE = 1e-3            # settling band of the integrator outputs
 SWITCH_GUARD = 1e-9         # a phase's switches begin to open before its line crosses vdd/2
 HOLD_HISTORY = 4            # running phases before a hold that give its windows
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "filter.limits.toml"
+INT1_LIMITS = LIMITS.with_name("int1.limits.toml")
 
 
 def supply_volts():
@@ -88,68 +89,76 @@ def function(folder):
     }
 
 
-def row_limit(figure):
+def row_limit(figure, limits=LIMITS):
     """The locked max of the row that reads figure, in seconds for a figure in ns."""
     try:
-        rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+        rows = tomllib.loads(limits.read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise measure.MeasureError(f"{LIMITS}: {error}") from None
-    limits = [row["max"] for row in rows if row.get("figure") == figure and "max" in row]
-    if len(limits) != 1:
-        raise measure.MeasureError(f"{LIMITS}: {len(limits)} rows with a max read {figure}")
-    return limits[0] * 1e-9
+        raise measure.MeasureError(f"{limits}: {error}") from None
+    found = [row["max"] for row in rows if row.get("figure") == figure and "max" in row]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{limits}: {len(found)} rows with a max read {figure}")
+    return found[0] * 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Held phases of the settling benches
+# ----------------------------------------------------------------------------
+
+def held_phase(table, name):
+    """The phase that runs on with the clock stopped, where it stops, and the
+    running phases before it."""
+    threshold = supply_volts() / 2
+    end = table.time[-1]
+    rises = measure.edge_times(table.time, table[name], threshold, "rise")
+    falls = measure.edge_times(table.time, table[name], threshold, "fall")
+    nexts = np.array([falls[falls > rise][0] if np.any(falls > rise) else end for rise in rises])
+    held = np.flatnonzero(nexts - rises > 1.5 * PERIOD)
+    if held.size != 1:
+        raise measure.MeasureError(f"{held.size} held phases of {name}, one needed")
+    index = held[0]
+    running = np.arange(max(index - HOLD_HISTORY, 0), index)
+    running = running[nexts[running] - rises[running] < PERIOD]
+    if running.size < HOLD_HISTORY - 1:
+        raise measure.MeasureError(f"{running.size} running phases of {name} before its hold, "
+                                   f"{HOLD_HISTORY - 1} needed")
+    stop = nexts[index] - SWITCH_GUARD if nexts[index] < end else end
+    return rises[index], stop, rises[running]
+
+
+def phase_window(table, rises, name):
+    """Median time from the running phases' edges to the next fall of name."""
+    falls = measure.edge_times(table.time, table[name], supply_volts() / 2, "fall")
+    lengths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(lengths) != len(rises) or max(lengths) > PERIOD / 2:
+        raise measure.MeasureError(f"{name} does not fall within half a period of every running phase edge")
+    return float(np.median(lengths)) - SWITCH_GUARD
+
+
+def worst_settling(table, columns, start, length, stop, limit):
+    """Worst settling time of the columns after one held edge, and the error
+    with the largest magnitude left at the window's end."""
+    found = [measure.settling_time(table.time, table[column], start, length, stop, TOLERANCE, limit)
+             for column in columns]
+    errors = [measure.sample(table.time, table[column], start + length)[0] - final
+              for column, (_, final) in zip(columns, found)]
+    return max(time for time, _ in found), max(errors, key=abs)
 
 
 def settling(folder):
     table = measure.read_table(folder / "settling.txt")
-    threshold = supply_volts() / 2
-    end = table.time[-1]
+    p1_start, p1_stop, p1_running = held_phase(table, "v(xdut.p1)")
+    p2_start, p2_stop, p2_running = held_phase(table, "v(xdut.p2)")
+    p1_window = phase_window(table, p1_running, "v(xdut.p1)")
+    p2_window = phase_window(table, p2_running, "v(xdut.p2)")
+    adc_window = phase_window(table, p2_running, "v(sample)")
 
-    def edges(name, direction):
-        return measure.edge_times(table.time, table[name], threshold, direction)
-
-    def held_phase(name):
-        """The phase that runs on with the clock stopped, where it stops, and the
-        running phases before it."""
-        rises, falls = edges(name, "rise"), edges(name, "fall")
-        nexts = np.array([falls[falls > rise][0] if np.any(falls > rise) else end for rise in rises])
-        held = np.flatnonzero(nexts - rises > 1.5 * PERIOD)
-        if held.size != 1:
-            raise measure.MeasureError(f"{held.size} held phases of {name}, one needed")
-        index = held[0]
-        running = np.arange(max(index - HOLD_HISTORY, 0), index)
-        running = running[nexts[running] - rises[running] < PERIOD]
-        if running.size < HOLD_HISTORY - 1:
-            raise measure.MeasureError(f"{running.size} running phases of {name} before its hold, "
-                                       f"{HOLD_HISTORY - 1} needed")
-        stop = nexts[index] - SWITCH_GUARD if nexts[index] < end else end
-        return rises[index], stop, rises[running]
-
-    def window(rises, name):
-        """Median time from the running phases' edges to the next fall of name."""
-        falls = edges(name, "fall")
-        lengths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-        if len(lengths) != len(rises) or max(lengths) > PERIOD / 2:
-            raise measure.MeasureError(f"{name} does not fall within half a period of every running phase edge")
-        return float(np.median(lengths)) - SWITCH_GUARD
-
-    def worst(columns, start, length, stop, figure):
-        limit = row_limit(figure)
-        found = [measure.settling_time(table.time, table[column], start, length, stop, TOLERANCE, limit)
-                 for column in columns]
-        errors = [measure.sample(table.time, table[column], start + length)[0] - final
-                  for column, (_, final) in zip(columns, found)]
-        return max(time for time, _ in found), max(errors, key=abs)
-
-    p1_start, p1_stop, p1_running = held_phase("v(xdut.p1)")
-    p2_start, p2_stop, p2_running = held_phase("v(xdut.p2)")
-    p1_window = window(p1_running, "v(xdut.p1)")
-    p2_window = window(p2_running, "v(xdut.p2)")
-    adc_window = window(p2_running, "v(sample)")
-
-    int1, _ = worst(("v(xdut.v1p)", "v(xdut.v1n)"), p2_start, p2_window, p2_stop, "settling.int1_settle_ns")
-    int2_p1, _ = worst(("v(voutp)", "v(voutn)"), p1_start, p1_window, p1_stop, "settling.int2_settle_ns")
-    int2_p2, adc_error = worst(("v(voutp)", "v(voutn)"), p2_start, adc_window, p2_stop, "settling.int2_settle_ns")
+    int1_limit = row_limit("settling.int1_settle_ns")
+    int2_limit = row_limit("settling.int2_settle_ns")
+    int1, _ = worst_settling(table, ("v(xdut.v1p)", "v(xdut.v1n)"), p2_start, p2_window, p2_stop, int1_limit)
+    int2_p1, _ = worst_settling(table, ("v(voutp)", "v(voutn)"), p1_start, p1_window, p1_stop, int2_limit)
+    int2_p2, adc_error = worst_settling(table, ("v(voutp)", "v(voutn)"), p2_start, adc_window, p2_stop,
+                                        int2_limit)
     return {
         "int1_settle_ns": int1 * 1e9,
         "int2_settle_p1_ns": int2_p1 * 1e9,
@@ -157,6 +166,15 @@ def settling(folder):
         "int2_settle_ns": max(int2_p1, int2_p2) * 1e9,
         "int2_error_at_adc_mv": adc_error * 1e3,
     }
+
+
+def int1_settling(folder):
+    table = measure.read_table(folder / "int1_settling.txt")
+    start, stop, running = held_phase(table, "v(p2)")
+    window = phase_window(table, running, "v(p2)")
+    limit = row_limit("int1_settling.settle_ns", INT1_LIMITS)
+    settle, error = worst_settling(table, ("v(v1p)", "v(v1n)"), start, window, stop, limit)
+    return {"settle_ns": settle * 1e9, "error_at_phase_end_mv": error * 1e3}
 
 
 def stability(folder):
@@ -211,7 +229,8 @@ def offset(folder):
 
 
 BENCHES = {"response": response, "function": function, "settling": settling,
-           "stability": stability, "startup": startup, "offset": offset}
+           "stability": stability, "startup": startup, "offset": offset,
+           "int1_settling": int1_settling}
 
 
 def main(argv):

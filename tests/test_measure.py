@@ -506,3 +506,38 @@ def test_post_settling_missing_column_fails(tmp_path):
     done = run_post("settling", tmp_path)
     assert done.returncode != 0
     assert "no column v(voutn)" in done.stderr
+
+
+def int1_settling_table(folder, taus):
+    """An int1 settling bench's table: running phases, then p2 held high from
+    502 ns to the end, each output settling with its own time constant."""
+    time = np.arange(0, 900e-9, 0.05e-9)
+    phase = time % PERIOD
+    p2 = np.where(time > 500e-9, time > 502e-9, (phase > 2e-9) & (phase < 48e-9))
+    clock = np.where(time > 500e-9, 0.0, 1.8 * (phase >= 50e-9))
+    after = time >= 502e-9
+    columns = {}
+    for column, sign, tau in zip(("v(v1p)", "v(v1n)"), (1, -1), taus):
+        swing = np.where(after, 0.06 - 0.06 * np.exp(-(time - 502e-9) / tau * after), 0.0)
+        columns[column] = 0.9 + sign * swing
+    return write_table(folder / "int1_settling.txt", ["time", "v(clk)", "v(p2)", *columns],
+                       [time, clock, 1.8 * p2, *columns.values()])
+
+
+@pytest.mark.parametrize("taus", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_post_int1_settling_worst_half(tmp_path, taus):
+    int1_settling_table(tmp_path, taus)
+    done = run_post("int1_settling", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["settle_ns"] == pytest.approx(settle(0.06, 5e-9), abs=0.05)
+
+
+def test_post_int1_settling_late_reads_over_limit(tmp_path):
+    # 2 mV short when the phase would have ended, 45 ns after the edge
+    tau = 45e-9 / math.log(0.06 / 2e-3)
+    int1_settling_table(tmp_path, (3e-9, tau))
+    done = run_post("int1_settling", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_ns"] > 40
+    assert found["error_at_phase_end_mv"] == pytest.approx(2.0, rel=0.03)
