@@ -136,20 +136,46 @@ foreach cycle 0 1 2 3
   let clear_a = tp1r - tp2df
   let clear_b = tp2r - tp1df
   let lead = tp2f - tsf
-  compose skews  values $&skew_max $&skew_a $&skew_b $&skew_c $&skew_d
-  compose clears values $&clear_min $&clear_a $&clear_b
-  compose leads  values $&lead_min $&lead
-  compose gap_low  values $&gap_min $&gap_a $&gap_b
-  compose gap_high values $&gap_max $&gap_a $&gap_b
-  compose lag_low  values $&lag_min $&lag_a $&lag_b $&lag_c $&lag_d
-  compose lag_high values $&lag_max $&lag_a $&lag_b $&lag_c $&lag_d
-  let gap_min = vecmin(gap_low)
-  let gap_max = vecmax(gap_high)
-  let lag_min = vecmin(lag_low)
-  let lag_max = vecmax(lag_high)
-  let skew_max = vecmax(skews)
-  let clear_min = vecmin(clears)
-  let lead_min = vecmin(leads)
+
+  * Vectors, not compose: compose reads "1 -2e-10" as one difference, so a
+  * negative lead or gap would vanish into the starting value.
+  let gaps = vector(2)
+  let gaps[0] = gap_a
+  let gaps[1] = gap_b
+  let lags = vector(4)
+  let lags[0] = lag_a
+  let lags[1] = lag_b
+  let lags[2] = lag_c
+  let lags[3] = lag_d
+  let skews = vector(4)
+  let skews[0] = skew_a
+  let skews[1] = skew_b
+  let skews[2] = skew_c
+  let skews[3] = skew_d
+  let clears = vector(2)
+  let clears[0] = clear_a
+  let clears[1] = clear_b
+  if vecmin(gaps) < gap_min
+    let gap_min = vecmin(gaps)
+  end
+  if vecmax(gaps) > gap_max
+    let gap_max = vecmax(gaps)
+  end
+  if vecmin(lags) < lag_min
+    let lag_min = vecmin(lags)
+  end
+  if vecmax(lags) > lag_max
+    let lag_max = vecmax(lags)
+  end
+  if vecmax(skews) > skew_max
+    let skew_max = vecmax(skews)
+  end
+  if vecmin(clears) < clear_min
+    let clear_min = vecmin(clears)
+  end
+  if lead < lead_min
+    let lead_min = lead
+  end
 end
 
 * ----------------------------------------------------------------------------
