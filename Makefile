@@ -8,7 +8,9 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF := signoff
 
-.PHONY: all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+CROSSINGS := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
+
+.PHONY: crossings offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -57,6 +59,23 @@ sequencer: build
 # self-checking RTL bench, the sign-off's sequencer_sim command
 sequencer_sim: build/sequencer_tb.vvp
 	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# each block's shortest bench at the crossings of the ranges
+crossings: build layout
+	status=0; \
+	for bench in ringamp tgate clkgen refgen settling; do \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
+
+# offset over 100 fixed-seed mismatch samples
+offset100: build layout
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 100 --out build/offset100
 
 # ----------------------------------------------------------------------------
 # Tests
