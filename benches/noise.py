@@ -84,7 +84,7 @@ vunit     unit_bottom 0 0
 runit     unit_top 0 1g
 
 * feedback and input capacitors of one half
-xamp      sum out vdd 0  ringamp
+xamp      sum out vdd 0 vdd 0  ringamp
 xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback}
 xinput    sum drive  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={inputs}
 cload     out 0 {load}

@@ -7,8 +7,9 @@
 .subckt int1 vinp vinn v2p v2n outp outn vcm vtop
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
+* V1 is read only by C12 during p2, so the slewing pairs rest through p1.
 xcore     sump sumn outp outn vcm vtop
-+         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
++         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb p2b vdd vss
 +         integrator int_cells=45 own_cells=1 cross_cells=1
 
 xcin      vinp vinn sump sumn vtop

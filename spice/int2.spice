@@ -7,8 +7,9 @@
 .subckt int2 v1p v1n outp outn vcm vtop
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
+* The slewing pairs stay on in p2 to recover from the ADC sampler's kick.
 xcore     sump sumn outp outn vcm vtop
-+         p2 p2b p2d p2db p1 p1b p1d p1db rst rstb vdd vss
++         p2 p2b p2d p2db p1 p1b p1d p1db rst rstb vss vdd vss
 +         integrator int_cells=21 own_cells=5 cross_cells=1
 
 xc12      v1p v1n sump sumn vtop

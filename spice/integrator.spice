@@ -8,25 +8,36 @@
 * Integrator core
 * ----------------------------------------------------------------------------
 * ps: hold phase, pi: integrating phase, d: delayed copies for bottom plates.
+* idle: high where the outputs are not read, so the slewing pairs may be off.
 * own_cells cells per half return the own output (Cd plus half the CMFB) and cross_cells
 * cells the other output, so the differential damping is own_cells - cross_cells cells
 * and the common mode sees own_cells + cross_cells.
 
 .subckt integrator sump sumn outp outn vcm vtop
-+ ps psb psd psdb pi pib pid pidb rst rstb vdd vss
++ ps psb psd psdb pi pib pid pidb rst rstb idle vdd vss
 + int_cells=45 own_cells=1 cross_cells=1
 
 * ringamps, one a half
-xampp     sump outp vdd vss  ringamp
-xampn     sumn outn vdd vss  ringamp
+xampp     sump outp slew slewb vdd vss  ringamp
+xampn     sumn outn slew slewb vdd vss  ringamp
+
+* Slewing pairs off in reset and while idle, where the light unity-feedback
+* and holding loops would ring with them. slew = nor(idle, rst).
+xsnidle   slew   idle  vss   vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnrst    slew   rst   vss   vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspidle   slewm  idle  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsprst    slew   rst   slewm vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsninv    slewb  slew  vss   vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspinv    slewb  slew  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrating capacitors
 xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells
 xintn     sumn outn  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=int_cells
 
-* Holding, and in reset, the outputs drive only wiring, and the ringamp then
-* sits in a limit cycle of 13 mV to 34 mV at tt. 0.5 pF on each output stops
-* it at every corner, at the cost of a slower integrating phase.
+* Holding, and in reset, the outputs drive only wiring, and the holding pair
+* alone then sits in a limit cycle of 13 mV to 34 mV at tt. 0.5 pF on each
+* output stops it at every corner. The slewing pair carries this load when
+* integrating.
 xloadp    outp vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
 xloadn    outn vss  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
 

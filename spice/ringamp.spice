@@ -2,51 +2,76 @@
 * ringamp.spice  self-biased ring amplifier
 * ============================================================================
 
-.subckt ringamp in out vdd vss
+.subckt ringamp in out on onb vdd vss
+
+* Trip-point sigma is 970 uV at ss_hot. Beside each device is its threshold
+* sigma referred to the input, as benches/ringamp.sp prints it. The output
+* devices sit behind both gains and are left out.
 
 * ----------------------------------------------------------------------------
 * Input inverter
 * ----------------------------------------------------------------------------
 
-* 8 um2 standard NMOS, trip-point matching
-xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32   as=2.32   pd=16.58 ps=16.58
+* 8 um2 standard NMOS, trip-point matching, 694 uV
+xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58
 
-* 64 um2 because the LVT slope is 10.9 mV um, LVT keeps ss_cold in strong inversion
-xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2   ad=9.28   as=9.28   pd=64.58 ps=64.58
+* 64 um2 because the LVT slope is 10.9 mV um, LVT keeps ss_cold in strong
+* inversion, 566 uV
+xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
 
 * ----------------------------------------------------------------------------
 * x1 clamp
 * ----------------------------------------------------------------------------
 
-* The diode pair holds the first-stage gain between 10 and 13, so its pole
-* stays above 200 MHz, and it clips the x1 swing while slewing. Without it
-* the ringamp rings rail to rail in hold and reset. It also moves the rest
-* input from the shorted inverter's trip point by 1 mV to 4 mV.
-xmn4 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1   ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
+* The diode pair holds the first-stage gain near 14, so its pole stays high,
+* and it clips the x1 swing while slewing. Both are four times the area of
+* the first cut at the same W/L, for matching (119 uV NMOS, 177 uV PMOS). A
+* weaker clamp (gain 20) made the hold and reset loops ring at 7 mV to 15 mV.
+xmn4 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
 
-* 0.5 um2 and 1 um2, offset divided by the first-stage gain
-xmn2 xn x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmp2 xp x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* 2.25 times the first cut's area at the same W/L, for matching (253 uV NMOS,
+* 174 uV PMOS). Four times added enough x1 capacitance to make the hold
+* loop ring.
+xmn2 xns x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.75 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* R_B about 12 kOhm, sets the output pair's rest current over corners
-xrb  xp xn vss     sky130_fd_pr__res_high_po   w=0.35 l=12
+* One resistor string from xps to xns. R_B (about 12 kOhm) in the middle sets
+* the holding pair's dead zone. The outer resistors (about 22 kOhm and
+* 9 kOhm) put the slewing pair's gates further off at rest, so that pair is
+* off once settled and on while slewing.
+xrsp xps xp  vss   sky130_fd_pr__res_high_po   w=0.35 l=24
+xrb  xp  xn  vss   sky130_fd_pr__res_high_po   w=0.35 l=12
+xrsn xn  xns vss   sky130_fd_pr__res_high_po   w=0.35 l=10
 
-* About 56 kOhm each, they hold the second-stage gain between 3 and 6.
-* Without them it reaches about 40 at ss_cold and the hold loop rings.
-xrln xn vss vss    sky130_fd_pr__res_high_po   w=0.35 l=60
-xrlp xp vdd vss    sky130_fd_pr__res_high_po   w=0.35 l=60
+* About 56 kOhm each, they hold the second-stage gain between 3 and 6
+xrln xns vss vss   sky130_fd_pr__res_high_po   w=0.35 l=60
+xrlp xps vdd vss   sky130_fd_pr__res_high_po   w=0.35 l=60
 
 * ----------------------------------------------------------------------------
-* Output pair
+* Holding pair
 * ----------------------------------------------------------------------------
 
-* weak on purpose, so the light hold and reset loops stay stable
-xmn3 out xn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmp3 out xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2  l=1   ad=0.348  as=0.348  pd=2.98  ps=2.98
+* Always on and weak, it finishes settling and runs the hold and reset
+* loops. L of 1.4 um at low W/L keeps its rest gm small, so those loops stay
+* quiet with the short NMOS-side resistor.
+xmn3 out xn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmp3 out xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2  l=1.4  ad=0.348  as=0.348  pd=2.98  ps=2.98
+
+* ----------------------------------------------------------------------------
+* Slewing pair
+* ----------------------------------------------------------------------------
+
+* Sized for 4 pF at ss_hot. A wider NMOS (2.5 um) rang in int2's hold once
+* the ADC sampler opened. The series switches, twice as wide so that they
+* cost little drive, turn the pair off when on is low.
+xmn5 out xns sn  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmn6 sn  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmp5 out xps sp  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xmp6 sp  onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 
 .ends ringamp
