@@ -97,8 +97,8 @@ xunit     unit_top unit_bottom sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 vunit     unit_bottom 0 0
 runit     unit_top 0 1g
 
-* feedback, input and load capacitors of one half
-xamp      sum out vdd 0  ringamp
+* feedback, input and load capacitors of one half, slewing pair enabled
+xamp      sum out vdd 0 vdd 0  ringamp
 xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback}
 {input_line}
 {load_line}

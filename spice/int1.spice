@@ -15,8 +15,17 @@
 * ----------------------------------------------------------------------------
 
 * ringamps, one a half
-xampp     sump outp vdd vss  ringamp
-xampn     sumn outn vdd vss  ringamp
+xampp     sump outp slew slewb vdd vss  ringamp
+xampn     sumn outn slew slewb vdd vss  ringamp
+
+* V1 is read only by C12 during p2, so the slewing pairs rest through p1,
+* the non-overlap gaps and reset. slew = nor(p2b, rst).
+xsnidle   slew   p2b   vss   vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnrst    slew   rst   vss   vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspidle   slewm  p2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsprst    slew   rst   slewm vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsninv    slewb  slew  vss   vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspinv    slewb  slew  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrating capacitors, CA
 xintp     sump outp  sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=45
