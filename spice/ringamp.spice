@@ -66,11 +66,12 @@ xmp3 out xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2  l=1.4  ad=0.348  as=0.348
 * Slewing pair
 * ----------------------------------------------------------------------------
 
-* Sized for 4 pF at ss_hot. A wider NMOS (2.5 um) rang in int2's hold once
-* the ADC sampler opened. The series switches, twice as wide so that they
-* cost little drive, turn the pair off when on is low.
-xmn5 out xns sn  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58
-xmn6 sn  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* Sized for 4 pF at ss_hot. The NMOS is held to 1 um because its rest gm
+* sets the bandwidth of the noise that C12 and the ADC sample: at 2 um the
+* estimate read 327 uVrms at ff_hot. The series switches, twice as wide so
+* that they cost little drive, turn the pair off when on is low.
+xmn5 out xns sn  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmn6 sn  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmp5 out xps sp  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
 xmp6 sp  onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58
 
