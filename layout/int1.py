@@ -27,30 +27,64 @@ CROSS            = 1
 TGATE_NFET       = (5.0, 0.5)
 TGATE_PFET       = (12.0, 0.35)
 
-# ringamp MOSFETs: name, kind, w, l, drain, gate, source; mp1 in fingers
-RINGAMP_NFETS = [
-    ("mn1", "nfet",    8.0,  1.0, "x1",  "in", "vss"),
-    ("mn4", "nfetlvt", 0.5,  1.0, "x1",  "x1", "vss"),
-    ("mn2", "nfetlvt", 1.0,  0.5, "xn",  "x1", "vss"),
-    ("mn3", "nfetlvt", 0.42, 1.0, "out", "xn", "vss"),
-]
-RINGAMP_PFETS = [
-    ("mp1a", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
-    ("mp1b", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
-    ("mp1c", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
-    ("mp1d", "pfetlvt", 8.0, 2.0, "x1",  "in", "vdd"),
-    ("mp4",  "pfetlvt", 1.0, 1.0, "x1",  "x1", "vdd"),
-    ("mp2",  "pfetlvt", 2.0, 0.5, "xp",  "x1", "vdd"),
-    ("mp3",  "pfetlvt", 1.2, 1.0, "out", "xp", "vdd"),
+# ringamp MOSFETs, w and l
+INVERTER_NFET    = (8.0,  1.0)
+INVERTER_PFET    = (8.0,  2.0)          # one of four fingers, 32/2 in all
+CLAMP_NFET       = (1.0,  2.0)
+CLAMP_PFET       = (2.0,  2.0)
+SECOND_NFET      = (1.5,  0.75)
+SECOND_PFET      = (3.0,  0.75)
+HOLD_NFET        = (0.42, 1.4)
+HOLD_PFET        = (1.2,  1.4)
+SLEW_NFET        = (2.0,  0.5)
+SLEW_PFET        = (8.0,  0.5)
+SWITCH_NFET      = (4.0,  0.15)
+SWITCH_PFET      = (8.0,  0.35)         # one of two fingers, 16/0.35 in all
+
+# ringamp res_high_po lengths at w = 0.35
+RESISTOR_WIDTH   = 0.35
+OUTER_P_LENGTH   = 24.0
+BIAS_LENGTH      = 12.0
+OUTER_N_LENGTH   = 10.0
+LOAD_LENGTH      = 60.0
+
+# slew = nor(p2b, rst) and slewb
+NOR_NFET         = (1.0,  0.15)
+NOR_PFET         = (4.0,  0.15)
+INVERTER_LOGIC_NFET = (2.0, 0.15)
+INVERTER_LOGIC_PFET = (4.0, 0.15)
+
+# ringamp columns from the centre line out, each an nfet and a pfet as
+# (kind, (w, l), drain, gate, source)
+RINGAMP_COLUMNS = [
+    (("nfet",    INVERTER_NFET, "x1",  "in",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
+    (("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
+    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
+    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
+    (("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss"), ("pfetlvt", CLAMP_PFET,    "x1", "x1", "vdd")),
+    (("nfetlvt", SLEW_NFET,     "out", "xns", "sn"),  ("pfetlvt", SECOND_PFET,   "xps", "x1", "vdd")),
+    (("nfetlvt", SWITCH_NFET,   "sn",  "on",  "vss"), ("pfetlvt", SLEW_PFET,     "out", "xps", "sp")),
+    (("nfetlvt", HOLD_NFET,     "out", "xn",  "vss"), ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
+    (None,                                            ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
+    (None,                                            ("pfetlvt", HOLD_PFET,     "out", "xp", "vdd")),
 ]
 
-# res_high_po at w = 0.35: name, l, top end, bottom end
+# res_high_po: length, top end, bottom end
 RINGAMP_RESISTORS = [
-    ("rb",  12.0, "xp", "xn"),
-    ("rln", 60.0, "xn", "vss"),
-    ("rlp", 60.0, "xp", "vdd"),
+    (LOAD_LENGTH,    "xps", "vdd"),
+    (OUTER_P_LENGTH, "xps", "xp"),
+    (BIAS_LENGTH,    "xp",  "xn"),
+    (OUTER_N_LENGTH, "xn",  "xns"),
+    (LOAD_LENGTH,    "xns", "vss"),
 ]
-RESISTOR_WIDTH = 0.35
+
+# slew logic at the outer end of each half
+LOGIC_COLUMNS = {
+    "p": [(("nfet", NOR_NFET, "slew", "p2b", "vss"), ("pfet", NOR_PFET, "slewm", "p2b", "vdd")),
+          (("nfet", NOR_NFET, "slew", "rst", "vss"), ("pfet", NOR_PFET, "slew", "rst", "slewm"))],
+    "n": [(("nfet", INVERTER_LOGIC_NFET, "slewb", "slew", "vss"),
+           ("pfet", INVERTER_LOGIC_PFET, "slewb", "slew", "vdd"))],
+}
 
 # Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
 # other one. The two bottom-plate shorts are split, one to each half.
@@ -134,12 +168,14 @@ class Half:
 
 PTAP_Y      = 0.0
 NFET_Y      = 2.0
-NFET_TOP    = NFET_Y + max(w for _, _, w, *_ in RINGAMP_NFETS + [("", "", TGATE_NFET[0])])
+ALL_COLUMNS = RINGAMP_COLUMNS + LOGIC_COLUMNS["p"] + LOGIC_COLUMNS["n"]
+NFET_TOP    = NFET_Y + max([n[1][0] for n, _ in ALL_COLUMNS if n] + [TGATE_NFET[0]])
 LOCAL_Y     = NFET_TOP + 1.0
 LOCAL_PITCH = 1.0
-NWELL_Y     = LOCAL_Y + 3 * LOCAL_PITCH
+LOCAL_LEVELS = 4
+NWELL_Y     = LOCAL_Y + LOCAL_LEVELS * LOCAL_PITCH
 PFET_Y      = NWELL_Y + 0.5
-PFET_TOP    = PFET_Y + max(w for _, _, w, *_ in RINGAMP_PFETS + [("", "", TGATE_PFET[0])])
+PFET_TOP    = PFET_Y + max([q[1][0] for _, q in ALL_COLUMNS if q] + [TGATE_PFET[0]])
 NTAP_Y      = PFET_TOP + 1.4
 NWELL_TOP   = NTAP_Y + 0.6 + 0.4
 BUS_Y       = NWELL_TOP + 1.0
@@ -152,7 +188,8 @@ HEAD_LENGTH = 2.3
 
 # The ringamp's inner nets run on their own tracks between the nfet and pfet
 # rows, so their stubs stay short and away from the summing node and output.
-LOCAL_NETS = ["x1", "xn", "xp"]
+LOCAL_NETS = ["x1", "xn", "xp", "xns", "xps", "sn", "sp"]
+LOCAL_NAMES = {net + half for net in LOCAL_NETS for half in "pn"}
 
 stubs = []          # (net, x, y from) met2 up to the bus
 local_stubs = []    # (net, x, y from) met2 to the tracks between the rows
@@ -160,22 +197,46 @@ drops = []          # (net, x, y from) met4 spines from the array
 
 
 def stub(net, x, y):
-    if net[:-1] in LOCAL_NETS:
+    if net in LOCAL_NAMES:
         local_stubs.append((net, x, y))
     else:
         stubs.append((net, x, y))
 
 
-def draw_local():
+def reaches(points):
     reach = {}
-    for net, x, _ in local_stubs:
+    for net, x, _ in points:
         low, high = reach.get(net, (x, x))
         reach[net] = (min(low, x), max(high, x))
+    return reach
+
+
+def pack(reach):
+    """Track level for each net, shared by nets whose spans do not meet."""
+    tracks = []
+    level = {}
+    for net in sorted(reach, key=lambda n: reach[n][0]):
+        low, high = reach[net]
+        for i, right in enumerate(tracks):
+            if right + 1.0 < low:
+                tracks[i] = high
+                level[net] = i
+                break
+        else:
+            level[net] = len(tracks)
+            tracks.append(high)
+    return level, len(tracks)
+
+
+def draw_local():
+    reach = reaches(local_stubs)
+    level, count = pack(reach)
+    assert count <= LOCAL_LEVELS, count
     for net, (low, high) in reach.items():
-        y = LOCAL_Y + LOCAL_NETS.index(net[:-1]) * LOCAL_PITCH
+        y = LOCAL_Y + level[net] * LOCAL_PITCH
         box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
     for net, x, y_from in local_stubs:
-        y = LOCAL_Y + LOCAL_NETS.index(net[:-1]) * LOCAL_PITCH
+        y = LOCAL_Y + level[net] * LOCAL_PITCH
         box("met2", x - STUB_WIDTH / 2, min(y_from - 0.16, y - 0.2),
             x + STUB_WIDTH / 2, max(y_from + 0.16, y + 0.2))
         square("via2", x, y, 0.2)
@@ -196,8 +257,10 @@ def mosfet(half, x_source, kind, w, l, drain, gate, source):
     """Vertical gate, source on the inner side. Returns the outer edge."""
     upper = kind.startswith("p")
     y0 = PFET_Y if upper else NFET_Y
-    x_gate = x_source + 0.15
-    x_drain = x_gate + l + 0.15
+    # short gates get wider contact spacing to keep met1 columns 0.14 apart
+    gap = max(0.15, (0.46 - l) / 2)
+    x_gate = x_source + gap
+    x_drain = x_gate + l + gap
     x_gate_stub = x_drain + 0.6
 
     half.box("diff", x_source - 0.17, y0, x_drain + 0.17, y0 + w)
@@ -269,31 +332,39 @@ def resistor(half, x, length, top_net, bottom_net):
 # One half of the device strip
 # ----------------------------------------------------------------------------
 
+def draw_columns(half, x, columns, net):
+    """Each column an nfet, then a pfet beside it. Returns the outer edge."""
+    for nfet, pfet in columns:
+        x_column = x
+        if nfet:
+            kind, (w, l), d, g, s = nfet
+            x_column = mosfet(half, x_column, kind, w, l, net(d), net(g), net(s)) + 0.6
+        if pfet:
+            kind, (w, l), d, g, s = pfet
+            x = mosfet(half, x_column + 0.17, kind, w, l, net(d), net(g), net(s)) + 1.0
+        else:
+            x = x_column + 0.4
+    return x
+
+
 def draw_half(half, name):
     other = "n" if name == "p" else "p"
 
     def net(text):
         text = text.format(h=name, o=other)
-        local = {"in": "sum" + name, "out": "out" + name, "x1": "x1" + name,
-                 "xn": "xn" + name, "xp": "xp" + name}
+        if text in LOCAL_NETS:
+            return text + name
+        local = {"in": "sum" + name, "out": "out" + name, "on": "slew", "onb": "slewb"}
         return local.get(text, text)
 
     # ringamp, its input inverter next to the centre line
-    x = 0.8
-    nfets = list(RINGAMP_NFETS)
-    for pfet in RINGAMP_PFETS:
-        x_column = x
-        if nfets:
-            _, kind, w, l, d, g, s = nfets.pop(0)
-            x_column = mosfet(half, x_column, kind, w, l, net(d), net(g), net(s)) + 0.6
-        _, kind, w, l, d, g, s = pfet
-        x = mosfet(half, x_column + 0.17, kind, w, l, net(d), net(g), net(s)) + 1.0
+    x = draw_columns(half, 0.8, RINGAMP_COLUMNS, net)
 
     # its resistors, below the strip
     x += 0.5
     x_resistors = x
     bottom = 0.0
-    for _, length, top_net, bottom_net in RINGAMP_RESISTORS:
+    for length, top_net, bottom_net in RINGAMP_RESISTORS:
         bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
         x += 1.5
     half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
@@ -305,6 +376,9 @@ def draw_half(half, name):
     for a, b, on, onb in gates:
         x_pfet = mosfet(half, x, "nfetlvt", *TGATE_NFET, b, on, a) + 0.77
         x = mosfet(half, x_pfet, "pfetlvt", *TGATE_PFET, b, onb, a) + 1.0
+
+    # slew logic
+    x = draw_columns(half, x + 1.0, LOGIC_COLUMNS[name], net)
     return x + 2.0, bottom
 
 
@@ -511,26 +585,12 @@ def draw_array(centre, y_base):
 
 def bus_levels():
     """One met3 track level for each net, shared by nets whose spans do not meet."""
-    reach = {}
-    for net, x, _ in stubs + drops:
-        low, high = reach.get(net, (x, x))
-        reach[net] = (min(low, x), max(high, x))
+    reach = reaches(stubs + drops)
     for net in PORTS:
         low, high = reach[net]
         reach[net] = (min(low, x_min), high)
-    tracks = []
-    level = {}
-    for net in sorted(reach, key=lambda n: reach[n][0]):
-        low, high = reach[net]
-        for i, right in enumerate(tracks):
-            if right + 1.0 < low:
-                tracks[i] = high
-                level[net] = i
-                break
-        else:
-            level[net] = len(tracks)
-            tracks.append(high)
-    return reach, level, len(tracks)
+    level, count = pack(reach)
+    return reach, level, count
 
 
 def draw_bus():
@@ -588,8 +648,8 @@ def plot(path):
 
 centre = 0.0
 right_end, _ = draw_half(Half(centre, +1), "n")
-draw_half(Half(centre, -1), "p")
-x_min, x_max = centre - right_end, centre + right_end
+left_end, _ = draw_half(Half(centre, -1), "p")
+x_min, x_max = centre - left_end, centre + right_end
 draw_taps(x_min, x_max)
 draw_local()
 
