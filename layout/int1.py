@@ -180,6 +180,11 @@ NTAP_Y      = PFET_TOP + 1.4
 NWELL_TOP   = NTAP_Y + 0.6 + 0.4
 BUS_Y       = NWELL_TOP + 1.0
 TRACK_PITCH = 1.2
+
+# The slew logic nets switch at the phase edges. They take the bus levels
+# next to the supplies, far from the summing-node tracks, so that their
+# coupling into sump and sumn stays small and alike.
+BUS_FIRST   = ["vss", "vdd", "slew", "slewb", "slewm"]
 ARRAY_PITCH = 1.4
 TRACK_WIDTH = 0.4
 STUB_WIDTH  = 0.3
@@ -211,11 +216,13 @@ def reaches(points):
     return reach
 
 
-def pack(reach):
-    """Track level for each net, shared by nets whose spans do not meet."""
+def pack(reach, first=()):
+    """Track level for each net, shared by nets whose spans do not meet.
+    Nets in first take the lowest levels, in that order."""
     tracks = []
     level = {}
-    for net in sorted(reach, key=lambda n: reach[n][0]):
+    rest = sorted((n for n in reach if n not in first), key=lambda n: reach[n][0])
+    for net in [n for n in first if n in reach] + rest:
         low, high = reach[net]
         for i, right in enumerate(tracks):
             if right + 1.0 < low:
@@ -589,7 +596,7 @@ def bus_levels():
     for net in PORTS:
         low, high = reach[net]
         reach[net] = (min(low, x_min), high)
-    level, count = pack(reach)
+    level, count = pack(reach, BUS_FIRST)
     return reach, level, count
 
 
