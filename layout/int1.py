@@ -51,8 +51,8 @@ LOAD_LENGTH      = 60.0
 # slew = nor(p2b, rst) and slewb
 NOR_NFET         = (1.0,  0.15)
 NOR_PFET         = (4.0,  0.15)
-INVERTER_LOGIC_NFET = (2.0, 0.15)
-INVERTER_LOGIC_PFET = (4.0, 0.15)
+NOT_NFET         = (2.0,  0.15)
+NOT_PFET         = (4.0,  0.15)
 
 # ringamp columns from the centre line out, each an nfet and a pfet as
 # (kind, (w, l), drain, gate, source)
@@ -82,8 +82,8 @@ RINGAMP_RESISTORS = [
 LOGIC_COLUMNS = {
     "p": [(("nfet", NOR_NFET, "slew", "p2b", "vss"), ("pfet", NOR_PFET, "slewm", "p2b", "vdd")),
           (("nfet", NOR_NFET, "slew", "rst", "vss"), ("pfet", NOR_PFET, "slew", "rst", "slewm"))],
-    "n": [(("nfet", INVERTER_LOGIC_NFET, "slewb", "slew", "vss"),
-           ("pfet", INVERTER_LOGIC_PFET, "slewb", "slew", "vdd"))],
+    "n": [(("nfet", NOT_NFET, "slewb", "slew", "vss"),
+           ("pfet", NOT_PFET, "slewb", "slew", "vdd"))],
 }
 
 # Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
