@@ -36,9 +36,9 @@ SECOND_NFET      = (1.5,  0.75)
 SECOND_PFET      = (3.0,  0.75)
 HOLD_NFET        = (0.42, 1.4)
 HOLD_PFET        = (1.2,  1.4)
-SLEW_NFET        = (2.0,  0.5)
+SLEW_NFET        = (1.0,  0.5)
 SLEW_PFET        = (8.0,  0.5)
-SWITCH_NFET      = (4.0,  0.15)
+SWITCH_NFET      = (2.0,  0.15)
 SWITCH_PFET      = (8.0,  0.35)         # one of two fingers, 16/0.35 in all
 
 # ringamp res_high_po lengths at w = 0.35
