@@ -30,8 +30,8 @@ TGATE_PFET       = (12.0, 0.35)
 # ringamp MOSFETs, w and l
 INVERTER_NFET    = (8.0,  1.0)
 INVERTER_PFET    = (8.0,  2.0)          # one of four fingers, 32/2 in all
-CLAMP_NFET       = (1.0,  2.0)
-CLAMP_PFET       = (2.0,  2.0)
+CLAMP_NFET       = (1.5,  2.0)
+CLAMP_PFET       = (3.0,  2.0)
 SECOND_NFET      = (1.5,  0.75)
 SECOND_PFET      = (3.0,  0.75)
 HOLD_NFET        = (0.42, 1.4)

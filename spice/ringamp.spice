@@ -23,12 +23,14 @@ xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28   as=9.28  
 * x1 clamp
 * ----------------------------------------------------------------------------
 
-* The diode pair holds the first-stage gain near 14, so its pole stays high,
-* and it clips the x1 swing while slewing. Both are four times the area of
-* the first cut at the same W/L, for matching (119 uV NMOS, 177 uV PMOS). A
-* weaker clamp (gain 20) made the hold and reset loops ring at 7 mV to 15 mV.
-xmn4 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+* The diode pair holds the first-stage gain near 10, so its pole stays high,
+* and it clips the x1 swing while slewing. A weaker clamp (gain 20) made the
+* hold and reset loops ring at 7 mV to 15 mV. At gain 14 the integrating loop
+* rang at ss_cold once the second-stage nodes carried the 10 fF to 13 fF of
+* wiring that int1's extraction shows (62 ns to settle), so the pair is
+* 1.5 times wider again.
+xmn4 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=2    ad=0.435  as=0.435  pd=3.58  ps=3.58
+xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * ----------------------------------------------------------------------------
 * Second stage
