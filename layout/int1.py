@@ -185,6 +185,8 @@ TRACK_PITCH = 1.2
 # next to the supplies, far from the summing-node tracks, so that their
 # coupling into sump and sumn stays small and alike.
 BUS_FIRST   = ["vss", "vdd", "slew", "slewb", "slewm"]
+QUIET       = {"vss", "vdd", "slew", "slewb", "slewm", "vcm", "vtop", "rst", "rstb",
+               "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"}
 ARRAY_PITCH = 1.4
 TRACK_WIDTH = 0.4
 STUB_WIDTH  = 0.3
@@ -415,7 +417,7 @@ def draw_taps(x1, x2):
 # ----------------------------------------------------------------------------
 
 ROWS, COLUMNS = 10, 12                   # inside the ring of dummies
-CAP_PITCH_X = UNIT_SIDE + 1.6            # bottom plates 1.2 um apart (capm.2b)
+CAP_PITCH_X = UNIT_SIDE + 3.2            # room for a vss met3 track 1.2 um off each bottom plate (capm.2b)
 
 UNIT_NETS = {
     "A": ("sum{h}", "out{h}"), "L": ("out{h}", "vss"),
@@ -423,6 +425,28 @@ UNIT_NETS = {
     "O": ("top{h}", "own{h}"), "X": ("top{h}", "cross{h}"),
     "D": ("vss", "vss"),
 }
+
+
+TOP_PLATES = ("sum", "cintop", "cfbtop", "top")
+
+
+def group(net):
+    """Half and plate side of a net. Nets of different groups never run side
+    by side without a vss track between them."""
+    if net == "vss":
+        return None
+    return (net[-1], "top" if net[:-1] in TOP_PLATES else "bottom")
+
+
+def shielded(nets, groups):
+    """Nets in the given group order, vss between groups."""
+    ordered = []
+    for wanted in groups:
+        members = [n for n in nets if group(n) == wanted]
+        if members and ordered:
+            ordered.append("vss")
+        ordered += members
+    return ordered
 
 
 def array_plan():
@@ -482,108 +506,132 @@ def draw_unit(x, y):
 
 
 def draw_array(centre, y_base):
-    """Rows from the top. Below each row runs a channel: met3 tracks for the
-    top plates of the row above, then met4 tracks for the bottom plates of
-    the row below. Top plate tracks run left to met4 spines, bottom plate
-    tracks right to met3 spines."""
+    """Rows from the top. Between two rows runs a channel: met4 tracks for the
+    bottom plates of the row below, a vss track on met3 and met4, then met3
+    tracks for the top plates of the row above. Top plate tracks run left to
+    met4 spines, bottom plate tracks right to met3 spines."""
     grid, halves = array_plan()
     rows, columns = len(grid), len(grid[0])
-    x_left = centre - (columns * CAP_PITCH_X - 1.6) / 2
+    x_left = centre - ((columns - 1) * CAP_PITCH_X + UNIT_SIDE) / 2
     column_x = [x_left + c * CAP_PITCH_X for c in range(columns)]
+    x_right = column_x[-1] + UNIT_SIDE
+    xc = [x + UNIT_SIDE / 2 for x in column_x]
     nets = [[unit_nets(grid[r][c], halves[r][c]) for c in range(columns)] for r in range(rows)]
 
     def order(values):
         return sorted(set(values), key=values.index)
 
-    def shielded(values):
-        """P nets, then vss, then N nets, so vss runs between the halves."""
-        return sorted(set(values), key=lambda n: (1 if n == "vss" else 2 if n.endswith("n") else 0, values.index(n)))
+    bottom_groups = [("n", "bottom"), ("p", "bottom")]
+    top_groups = [("p", "bottom"), ("p", "top"), ("n", "top"), ("n", "bottom")]
 
-    # channel plan from the bottom up: channel k lies below row k - 1
-    channels = []
-    for k in range(rows, -1, -1):
-        tops = shielded([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
-        bottoms = shielded([nets[k][c][1] for c in range(columns)]) if k < rows else []
-        channels.append((k, tops, bottoms))
-
-    y = y_base
-    row_y = {}
-    top_tracks = []                    # (net, y, x stub)
-    bottom_tracks = []
-    for k, tops, bottoms in channels:
-        if k < rows:
-            # capm of row k sits here; the channel below it is done
-            row_y[k] = y
-            y += UNIT_SIDE
-        cursor = y + 0.8 + 0.2
-        if k < rows:
-            cursor = y + 1.6
-        centres_bottom = []
-        for net in reversed(bottoms):
-            centres_bottom.append((net, cursor))
-            cursor += ARRAY_PITCH
-        if bottoms:
-            cursor += 0.8 if tops else 0.0
-        if k < rows and tops:
-            cursor = max(cursor, y + 1.6 + 0.2)
-        centres_top = []
-        for net in reversed(tops):
-            centres_top.append((net, cursor))
-            cursor += ARRAY_PITCH
-        y = cursor - ARRAY_PITCH + 0.2 + 1.5 if tops else cursor + 0.6
-        for net, yc in centres_bottom:
-            bottom_tracks.append((net, yc, k))
-        for net, yc in centres_top:
-            top_tracks.append((net, yc, k - 1))
-    y_array_top = y
-
-    # units and their stubs
-    for r in range(rows):
-        for c in range(columns):
-            x = column_x[c]
-            draw_unit(x, row_y[r])
-    xc = [x + UNIT_SIDE / 2 for x in column_x]
+    # spines, a vss spine first and between groups
+    top_nets = order([n[0] for row in nets for n in row if n[0] != "vss"])
+    bottom_nets = order([n[1] for row in nets for n in row if n[1] != "vss"])
+    left = ["vss"] + shielded(top_nets, top_groups)
+    right = ["vss"] + shielded(bottom_nets, [("p", "bottom"), ("n", "bottom")])
     spine_left = {}
     spine_right = {}
-    top_nets = order([n[0] for row in nets for n in row])
-    bottom_nets = order([n[1] for row in nets for n in row])
-    for i, net in enumerate(top_nets):
-        spine_left[net] = x_left - 2.0 - i * 1.2
-    x_right = column_x[-1] + UNIT_SIDE
-    for i, net in enumerate(bottom_nets):
-        spine_right[net] = x_right + 2.2 + i * 1.2
+    for i, net in enumerate(left):
+        spine_left.setdefault(net, []).append(x_left - 2.0 - i * 1.2)
+    for i, net in enumerate(right):
+        spine_right.setdefault(net, []).append(x_right + 2.2 + i * 1.2)
+    field_left = min(spine_left["vss"] + [x for xs in spine_left.values() for x in xs]) - 0.3
+    field_right = max(x for xs in spine_right.values() for x in xs) + 0.3
 
+    # channel plan from the bottom up: channel k lies below row k - 1
+    y = y_base
+    row_y = {}
+    divider_y = {}
+    tracks = []                        # (net, y, layer, row)
+    for k in range(rows, -1, -1):
+        if k < rows:
+            row_y[k] = y
+            y += UNIT_SIDE
+        bottoms = order([nets[k][c][1] for c in range(columns)]) if k < rows else []
+        tops = order([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
+        zones = []
+        for values, groups, layer, row in ((bottoms, bottom_groups, "met4", k),
+                                           (tops, top_groups, "met3", k - 1)):
+            if not values:
+                continue
+            # vss at the edge next to the row, so no track faces the plates
+            entries = shielded([n for n in values if n != "vss"], groups)
+            entries = ["vss"] + entries if layer == "met4" else entries + ["vss"]
+            zones.append([(net, layer, row) for net in entries])
+        if len(zones) == 2:
+            zones.insert(1, [("vss", "both", None)])
+        cursor = y + 1.6 if k < rows else y + 1.0
+        for zone in zones:
+            for net, layer, row in zone:
+                tracks.append((net, cursor, layer, row))
+                if layer == "both":
+                    divider_y[k] = cursor
+                cursor += ARRAY_PITCH
+        y = cursor - ARRAY_PITCH + 0.2 + 1.5
+    y_array_top = y
+
+    # units
+    for r in range(rows):
+        for c in range(columns):
+            draw_unit(column_x[c], row_y[r])
+
+    # vss between neighbouring units, met3 up to the divider above and met4
+    # down to the one below, so they cross only the other layer's tracks
+    for r in range(1, rows - 1):
+        for c in range(1, columns - 2):
+            x = column_x[c] + UNIT_SIDE + (CAP_PITCH_X - UNIT_SIDE) / 2
+            box("met3", x - 0.2, row_y[r] - 0.2, x + 0.2, divider_y[r] + 0.2)
+            box("met4", x - 0.2, divider_y[r + 1] - 0.2, x + 0.2, row_y[r] + UNIT_SIDE + 0.2)
+
+    # tracks and their stubs
     spans = {}
-    for net, yc, r in top_tracks:
-        cells = [c for c in range(columns) if nets[r][c][0] == net]
+    for net, yc, layer, r in tracks:
+        cells = []
+        if r is not None:
+            plate = 0 if layer == "met3" else 1
+            cells = [c for c in range(columns) if nets[r][c][plate] == net]
         for c in cells:
-            box("met4", xc[c] - 0.3, yc - 0.2, xc[c] + 0.3, row_y[r] + 0.5)
+            if layer == "met3":
+                box("met4", xc[c] - 0.3, yc - 0.2, xc[c] + 0.3, row_y[r] + 0.5)
+            else:
+                box("met3", xc[c] - 0.3, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.3, yc + 0.2)
             square("via3", xc[c], yc, 0.2)
-        box("met3", spine_left[net] - 0.3, yc - TRACK_WIDTH / 2, xc[max(cells)] + 0.3, yc + TRACK_WIDTH / 2)
-        square("via3", spine_left[net], yc, 0.2)
-        spans.setdefault(("left", net), []).append(yc)
-    for net, yc, r in bottom_tracks:
-        cells = [c for c in range(columns) if nets[r][c][1] == net]
-        for c in cells:
-            box("met3", xc[c] - 0.3, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.3, yc + 0.2)
-            square("via3", xc[c], yc, 0.2)
-        box("met4", xc[min(cells)] - 0.3, yc - TRACK_WIDTH / 2, spine_right[net] + 0.3, yc + TRACK_WIDTH / 2)
-        square("via3", spine_right[net], yc, 0.2)
-        spans.setdefault(("right", net), []).append(yc)
+        half_width = TRACK_WIDTH / 2
+        if net == "vss":
+            # shields span the array and the spine field on their own side
+            if layer in ("met3", "both"):
+                box("met3", field_left, yc - half_width, x_right + 0.5, yc + half_width)
+                for x in spine_left["vss"]:
+                    square("via3", x, yc, 0.2)
+            if layer in ("met4", "both"):
+                box("met4", x_left - 0.5, yc - half_width, field_right, yc + half_width)
+                for x in spine_right["vss"]:
+                    square("via3", x, yc, 0.2)
+            continue
+        if layer == "met3":
+            x = spine_left[net][0]
+            box("met3", x - 0.3, yc - half_width, xc[max(cells)] + 0.3, yc + half_width)
+            square("via3", x, yc, 0.2)
+            spans.setdefault(("left", net, x), []).append(yc)
+        else:
+            x = spine_right[net][0]
+            box("met4", xc[min(cells)] - 0.3, yc - half_width, x + 0.3, yc + half_width)
+            square("via3", x, yc, 0.2)
+            spans.setdefault(("right", net, x), []).append(yc)
+    for side, spines in (("left", spine_left), ("right", spine_right)):
+        for x in spines["vss"]:
+            spans[(side, "vss", x)] = [y_array_top - 1.5]
 
     # spines down to just above the array's base, then to the bus as met4
-    for (side, net), ys in spans.items():
+    for (side, net, x), ys in spans.items():
         if side == "left":
-            x = spine_left[net]
             box("met4", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
         else:
-            x = spine_right[net]
             box("met3", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
             square("via3", x, y_base - 0.7, 0.2)
             box("met4", x - 0.3, y_base - 1.0, x + 0.3, y_base - 0.4)
         drops.append((net, x, y_base - 0.7))
-    return (min(spine_left.values()) - 0.3, y_base - 1.0,
-            max(spine_right.values()) + 0.3, y_array_top)
+    return field_left, y_base - 1.0, field_right, y_array_top
 
 
 # ----------------------------------------------------------------------------
@@ -600,22 +648,52 @@ def bus_levels():
     return reach, level, count
 
 
+def bus_heights():
+    """Height of each level, with a vss shield between two levels unless both
+    carry only supplies, clocks and references. Returns the shields' heights
+    and the top of the bus."""
+    _, level, count = bus_levels()
+    quiet = [all(net in QUIET for net, at in level.items() if at == i) for i in range(count)]
+    heights = []
+    shields = []
+    y = BUS_Y
+    for i in range(count):
+        if i and not (quiet[i - 1] and quiet[i]):
+            shields.append(y)
+            y += TRACK_PITCH
+        heights.append(y)
+        y += TRACK_PITCH
+    return heights, shields, y - TRACK_PITCH
+
+
 def draw_bus():
     reach, level, _ = bus_levels()
+    heights, shields, _ = bus_heights()
     for net, (low, high) in reach.items():
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
         if net in PORTS:
             box("met3pin", low - 0.3, y - TRACK_WIDTH / 2, low + 0.5, y + TRACK_WIDTH / 2)
             top.shapes(index["met3label"]).insert(db.Text(net, db.Trans(nm(low + 0.1), nm(y))))
     for net, x, y_from in stubs:
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met2", x - STUB_WIDTH / 2, y_from - 0.16, x + STUB_WIDTH / 2, y + 0.2)
         square("via2", x, y, 0.2)
     for net, x, y_from in drops:
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met4", x - 0.3, y - 0.2, x + 0.3, y_from + 0.3)
         square("via3", x, y, 0.2)
+
+    # shields, tied to the vss track by met2 beyond both ends
+    y_vss = heights[level["vss"]]
+    for x in (x_min - 1.2, x_max + 1.2):
+        box("met3", x - 0.3, y_vss - TRACK_WIDTH / 2, x + 0.3, y_vss + TRACK_WIDTH / 2)
+        box("met2", x - STUB_WIDTH / 2, y_vss - 0.2, x + STUB_WIDTH / 2, max(shields + [y_vss]) + 0.2)
+        for y in [y_vss] + shields:
+            square("via2", x, y, 0.2)
+    box("met3", x_min - 1.5, y_vss - TRACK_WIDTH / 2, x_max + 1.5, y_vss + TRACK_WIDTH / 2)
+    for y in shields:
+        box("met3", x_min - 1.5, y - TRACK_WIDTH / 2, x_max + 1.5, y + TRACK_WIDTH / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -665,8 +743,7 @@ draw_local()
 target = array_cell
 draw_array(centre, 0.0)
 target = top
-_, _, levels = bus_levels()
-base = BUS_Y + levels * TRACK_PITCH + 2.0
+base = bus_heights()[2] + 2.0
 drops[:] = [(net, x, y + base) for net, x, y in drops]
 draw_bus()
 top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(0, nm(base))))
