@@ -29,7 +29,8 @@ TGATE_PFET       = (12.0, 0.35)
 
 # ringamp MOSFETs, w and l
 INVERTER_NFET    = (8.0,  1.0)
-INVERTER_PFET    = (8.0,  2.0)          # one of four fingers, 32/2 in all
+INVERTER_PFET    = (8.0,  2.0)          # a finger
+INVERTER_FINGERS = 4
 CLAMP_NFET       = (1.0,  2.0)
 CLAMP_PFET       = (2.0,  2.0)
 SECOND_NFET      = (1.5,  0.75)
@@ -39,7 +40,8 @@ HOLD_PFET        = (1.2,  1.4)
 SLEW_NFET        = (1.0,  0.5)
 SLEW_PFET        = (8.0,  0.5)
 SWITCH_NFET      = (2.0,  0.15)
-SWITCH_PFET      = (8.0,  0.35)         # one of two fingers, 16/0.35 in all
+SWITCH_PFET      = (8.0,  0.35)         # a finger
+SWITCH_FINGERS   = 2
 
 # ringamp res_high_po lengths at w = 0.35
 RESISTOR_WIDTH   = 0.35
@@ -54,19 +56,23 @@ NOR_PFET         = (4.0,  0.15)
 NOT_NFET         = (2.0,  0.15)
 NOT_PFET         = (4.0,  0.15)
 
-# ringamp columns from the centre line out, each an nfet and a pfet as
-# (kind, (w, l), drain, gate, source)
-RINGAMP_COLUMNS = [
-    (("nfet",    INVERTER_NFET, "x1",  "in",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss"), ("pfetlvt", CLAMP_PFET,    "x1", "x1", "vdd")),
-    (("nfetlvt", SLEW_NFET,     "out", "xns", "sn"),  ("pfetlvt", SECOND_PFET,   "xps", "x1", "vdd")),
-    (("nfetlvt", SWITCH_NFET,   "sn",  "on",  "vss"), ("pfetlvt", SLEW_PFET,     "out", "xps", "sp")),
-    (("nfetlvt", HOLD_NFET,     "out", "xn",  "vss"), ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
-    (None,                                            ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
-    (None,                                            ("pfetlvt", HOLD_PFET,     "out", "xp", "vdd")),
+# ringamp rows from the centre line out, as (kind, (w, l), drain, gate,
+# source, fingers)
+RINGAMP_PFETS = [
+    ("pfetlvt", INVERTER_PFET, "x1",  "in",  "vdd", INVERTER_FINGERS),
+    ("pfetlvt", CLAMP_PFET,    "x1",  "x1",  "vdd", 1),
+    ("pfetlvt", SECOND_PFET,   "xps", "x1",  "vdd", 1),
+    ("pfetlvt", SLEW_PFET,     "out", "xps", "sp",  1),
+    ("pfetlvt", SWITCH_PFET,   "sp",  "onb", "vdd", SWITCH_FINGERS),
+    ("pfetlvt", HOLD_PFET,     "out", "xp",  "vdd", 1),
+]
+RINGAMP_NFETS = [
+    ("nfet",    INVERTER_NFET, "x1",  "in",  "vss", 1),
+    ("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss", 1),
+    ("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss", 1),
+    ("nfetlvt", SLEW_NFET,     "out", "xns", "sn",  1),
+    ("nfetlvt", SWITCH_NFET,   "sn",  "on",  "vss", 1),
+    ("nfetlvt", HOLD_NFET,     "out", "xn",  "vss", 1),
 ]
 
 # res_high_po: length, top end, bottom end
@@ -168,7 +174,8 @@ class Half:
 
 PTAP_Y      = 0.0
 NFET_Y      = 2.0
-ALL_COLUMNS = RINGAMP_COLUMNS + LOGIC_COLUMNS["p"] + LOGIC_COLUMNS["n"]
+ALL_COLUMNS = ([(n, None) for n in RINGAMP_NFETS] + [(None, p) for p in RINGAMP_PFETS]
+               + LOGIC_COLUMNS["p"] + LOGIC_COLUMNS["n"])
 NFET_TOP    = NFET_Y + max([n[1][0] for n, _ in ALL_COLUMNS if n] + [TGATE_NFET[0]])
 LOCAL_Y     = NFET_TOP + 1.0
 LOCAL_PITCH = 1.0
@@ -262,14 +269,16 @@ def contacts_along(y0, length, pitch=0.5, margin=0.06):
     return [first + k * pitch for k in range(count)]
 
 
-def mosfet(half, x_source, kind, w, l, drain, gate, source):
-    """Vertical gate, source on the inner side. Returns the outer edge."""
+def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1):
+    """Vertical gates, source on the inner side, fingers sharing source and
+    drain columns. Returns the outer edge."""
     upper = kind.startswith("p")
     y0 = PFET_Y if upper else NFET_Y
     # short gates get wider contact spacing to keep met1 columns 0.14 apart
     gap = max(0.15, (0.46 - l) / 2)
-    x_gate = x_source + gap
-    x_drain = x_gate + l + gap
+    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
+    x_gate = columns[-2] + gap
+    x_drain = columns[-1]
     x_gate_stub = x_drain + 0.6
 
     half.box("diff", x_source - 0.17, y0, x_drain + 0.17, y0 + w)
@@ -280,7 +289,8 @@ def mosfet(half, x_source, kind, w, l, drain, gate, source):
 
     # source and drain columns
     rows = contacts_along(y0, w)
-    for x_column, net in ((x_source, source), (x_drain, drain)):
+    for k, x_column in enumerate(columns):
+        net = drain if k % 2 else source
         for y in rows:
             half.square("licon", x_column, y, 0.17)
             half.square("mcon", x_column, y, 0.17)
@@ -294,12 +304,14 @@ def mosfet(half, x_source, kind, w, l, drain, gate, source):
     # gate and its head, below an nfet and above a pfet
     head = max(l, 0.4)
     x_centre = x_gate + l / 2
-    if upper:
-        y_head = y0 + w + 0.5
-        half.box("poly", x_gate, y0 - 0.13, x_gate + l, y_head)
-    else:
-        y_head = y0 - 0.5
-        half.box("poly", x_gate, y_head, x_gate + l, y0 + w + 0.13)
+    y_head = y0 + w + 0.5 if upper else y0 - 0.5
+    for x_column in columns[:-1]:
+        if upper:
+            half.box("poly", x_column + gap, y0 - 0.13, x_column + gap + l, y_head)
+        else:
+            half.box("poly", x_column + gap, y_head, x_column + gap + l, y0 + w + 0.13)
+    if fingers > 1:
+        half.box("poly", x_source + gap, y_head - 0.2, x_gate + l, y_head + 0.2)
     half.box("poly", x_centre - head / 2, y_head - 0.2, x_centre + head / 2, y_head + 0.2)
     half.square("licon", x_centre, y_head, 0.17)
     half.square("npc", x_centre, y_head, 0.37)
@@ -356,6 +368,50 @@ def draw_columns(half, x, columns, net):
     return x
 
 
+def stub_columns(x_source, l, fingers=1):
+    """Column and gate stub positions of a mosfet drawn at x_source."""
+    gap = max(0.15, (0.46 - l) / 2)
+    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
+    return columns + [columns[-1] + 0.6]
+
+
+def clear_of(xs, taken):
+    return all(abs(x - t) >= 0.45 for x in xs for t in taken)
+
+
+def draw_ringamp(half, x0, net):
+    """The pfets, then the nfets and resistors beneath them, each row packed on
+    its own. Stubs from below run up past the pfet row, so every nfet and
+    resistor is moved out until its stubs miss the pfets' stubs. Returns the
+    outer edge."""
+    first = len(stubs), len(local_stubs)
+    x = x0 + 0.17
+    for kind, (w, l), d, g, s, fingers in RINGAMP_PFETS:
+        x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
+    x_outer = x
+    taken = [half.sign * (sx - half.centre)
+             for sx in [s[1] for s in stubs[first[0]:]] + [s[1] for s in local_stubs[first[1]:]]]
+
+    x = x0
+    for kind, (w, l), d, g, s, fingers in RINGAMP_NFETS:
+        while not clear_of(stub_columns(x, l, fingers), taken):
+            x += 0.05
+        x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
+
+    # resistors below the nfets, next to the second stage
+    x += 0.3
+    x_resistors = x
+    bottom = 0.0
+    for length, top_net, bottom_net in RINGAMP_RESISTORS:
+        while not clear_of((x, x + 0.6), taken):
+            x += 0.05
+        bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
+        x += 1.5
+    half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    half.box("psdm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    return max(x_outer, x), bottom
+
+
 def draw_half(half, name):
     other = "n" if name == "p" else "p"
 
@@ -367,17 +423,7 @@ def draw_half(half, name):
         return local.get(text, text)
 
     # ringamp, its input inverter next to the centre line
-    x = draw_columns(half, 0.8, RINGAMP_COLUMNS, net)
-
-    # its resistors, below the strip
-    x += 0.5
-    x_resistors = x
-    bottom = 0.0
-    for length, top_net, bottom_net in RINGAMP_RESISTORS:
-        bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
-        x += 1.5
-    half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
-    half.box("psdm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    x, bottom = draw_ringamp(half, 0.8, net)
     x += 1.0
 
     # transmission gates
