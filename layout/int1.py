@@ -93,21 +93,24 @@ LOGIC_COLUMNS = {
 }
 
 # Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
-# other one. The two bottom-plate shorts are split, one to each half.
+# other one. The top-plate switches sit next to the ringamp, the reset
+# switch between them and the bottom-plate switches, and the ports' switches
+# furthest out, so no bottom-plate net of one half runs beside a summing-side
+# net. The two bottom-plate shorts are split, one to each half, at the end.
 TGATES = [
-    ("sum{h}",    "out{h}",   "rst", "rstb"),
     ("top{h}",    "sum{h}",   "p2",  "p2b"),
     ("top{h}",    "vtop",     "p1",  "p1b"),
-    ("own{h}",    "out{h}",   "p2d", "p2db"),
-    ("own{h}",    "vcm",      "p1d", "p1db"),
-    ("cross{h}",  "out{o}",   "p2d", "p2db"),
-    ("cross{h}",  "vcm",      "p1d", "p1db"),
-    ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
     ("cintop{h}", "vtop",     "p1",  "p1b"),
     ("cintop{h}", "sum{h}",   "p2",  "p2b"),
-    ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
-    ("cfbtop{h}", "vtop",     "p1",  "p1b"),
     ("cfbtop{h}", "sum{h}",   "p2",  "p2b"),
+    ("cfbtop{h}", "vtop",     "p1",  "p1b"),
+    ("sum{h}",    "out{h}",   "rst", "rstb"),
+    ("own{h}",    "out{h}",   "p2d", "p2db"),
+    ("cross{h}",  "out{o}",   "p2d", "p2db"),
+    ("own{h}",    "vcm",      "p1d", "p1db"),
+    ("cross{h}",  "vcm",      "p1d", "p1db"),
+    ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
+    ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
 ]
 SHORTS = {"p": ("cinbotp", "cinbotn", "p2d", "p2db"),
           "n": ("cfbbotp", "cfbbotn", "p2d", "p2db")}
@@ -638,9 +641,9 @@ def draw_array(centre, y_base):
             cells = [c for c in range(columns) if nets[r][c][plate] == net]
         for c in cells:
             if layer == "met3":
-                box("met4", xc[c] - 0.3, yc - 0.2, xc[c] + 0.3, row_y[r] + 0.5)
+                box("met4", xc[c] - 0.17, yc - 0.2, xc[c] + 0.17, row_y[r] + 0.5)
             else:
-                box("met3", xc[c] - 0.3, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.3, yc + 0.2)
+                box("met3", xc[c] - 0.17, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.17, yc + 0.2)
             square("via3", xc[c], yc, 0.2)
         half_width = TRACK_WIDTH / 2
         if net == "vss":
