@@ -93,8 +93,10 @@ nodes coupled to each other and to the other half's output (section 3).
 =========
 
 The results are given in the table below. The size comes from ``make
-layout``, and the DRC, LVS and extraction rows from ``signoff run
-signoff/int1.toml --only drc,lvs,pex``.
+layout``, the DRC, LVS and extraction rows from ``signoff run
+signoff/int1.toml --only drc,lvs,pex``, and the gain row from ``signoff sim
+signoff/filter.toml response --corner tt``, in which the extracted int1
+stands in the filter.
 
 ==========================  ==============================
 Item                        Result
@@ -103,8 +105,12 @@ Size                        233.1 um x 451.1 um, 105147 um2
 DRC (KLayout and Magic)     no violation
 LVS                         108 devices and 20 ports match
 Extracted wiring            5106 fF, capacitance only
+Gain at 200 kHz, tt         -2.897 dB (limit -3.5 to -2.5)
 Settling at tt, extracted   not measured on this layout
 ==========================  ==============================
+
+The schematic gives -2.88 dB for the same row (``README.md``). The gain at
+20 kHz (the function bench) was not run on this layout.
 
 The previous layout measured 259.6 um x 384.3 um (99745 um2) and 4088 fF of
 wiring. The wiring rose because of the vss shields, which add about 95 fF to

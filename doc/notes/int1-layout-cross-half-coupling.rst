@@ -34,5 +34,7 @@ bottom-plate switches form separate groups. The same extraction then gave
 What is left comes mostly from the stubs of one half's units crossing the
 other half's tracks in the same channel. With two metal layers in a channel
 that crossing cannot be avoided, and narrowing the stubs to 0.34 um only
-took sump to sumn from 5.3 fF to 4.9 fF. The filter's gain was not
-simulated on the new layout.
+took sump to sumn from 5.3 fF to 4.9 fF. On the new layout only the
+response bench was run (``signoff sim signoff/filter.toml response --corner
+tt``), giving -2.897 dB at 200 kHz against -2.88 dB on the schematic. The
+gain at 20 kHz over the corners was not measured again.
