@@ -272,14 +272,30 @@ def contacts_along(y0, length, pitch=0.5, margin=0.06):
     return [first + k * pitch for k in range(count)]
 
 
+def mosfet_stubs(x_source, kind, l, drain, gate, source, fingers=1):
+    """Columns, stubs as (x, net) and the columns tied to the tap row."""
+    upper = kind.startswith("p")
+    # short gates get wider contact spacing to keep met1 columns 0.14 apart
+    gap = max(0.15, (0.46 - l) / 2)
+    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
+    x_gate_centre = columns[-2] + gap + l / 2
+    supply = "vdd" if upper else "vss"
+
+    # a supply source reaches its tap on met1 where it clears the gate strap
+    tied = [x for k, x in enumerate(columns)
+            if k % 2 == 0 and source == supply and x + 0.5 <= x_gate_centre]
+    points = [(x, drain if k % 2 else source) for k, x in enumerate(columns) if x not in tied]
+    points.append((columns[-1] + 0.6, gate))
+    return columns, points, tied
+
+
 def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1):
     """Vertical gates, source on the inner side, fingers sharing source and
     drain columns. Returns the outer edge."""
     upper = kind.startswith("p")
     y0 = PFET_Y if upper else NFET_Y
-    # short gates get wider contact spacing to keep met1 columns 0.14 apart
     gap = max(0.15, (0.46 - l) / 2)
-    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
+    columns, points, tied = mosfet_stubs(x_source, kind, l, drain, gate, source, fingers)
     x_gate = columns[-2] + gap
     x_drain = columns[-1]
     x_gate_stub = x_drain + 0.6
@@ -300,9 +316,15 @@ def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1):
         bottom = min(rows[0] - 0.165, y0 + w / 2 - 0.3)
         top_edge = max(rows[-1] + 0.165, y0 + w / 2 + 0.3)
         half.box("li", x_column - 0.085, bottom, x_column + 0.085, top_edge)
+        if x_column in tied:
+            if upper:
+                top_edge = NTAP_Y + 0.5
+            else:
+                bottom = PTAP_Y + 0.1
         half.box("met1", x_column - 0.16, bottom, x_column + 0.16, top_edge)
-        half.square("via1", x_column, y0 + w / 2, 0.15)
-        stub(net, half.x(x_column), y0 + w / 2)
+        if x_column not in tied:
+            half.square("via1", x_column, y0 + w / 2, 0.15)
+            stub(net, half.x(x_column), y0 + w / 2)
 
     # gate and its head, below an nfet and above a pfet
     head = max(l, 0.4)
@@ -371,15 +393,14 @@ def draw_columns(half, x, columns, net):
     return x
 
 
-def stub_columns(x_source, l, fingers=1):
-    """Column and gate stub positions of a mosfet drawn at x_source."""
-    gap = max(0.15, (0.46 - l) / 2)
-    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
-    return columns + [columns[-1] + 0.6]
-
-
-def clear_of(xs, taken):
-    return all(abs(x - t) >= 0.45 for x in xs for t in taken)
+def clear_of(points, taken, taken_local):
+    """Stubs from below to the bus must miss every pfet stub, and those to the
+    inner tracks every pfet stub that also ends there."""
+    for x, net in points:
+        for t in (taken_local if net in LOCAL_NAMES else taken):
+            if abs(x - t) < 0.45:
+                return False
+    return True
 
 
 def draw_ringamp(half, x0, net):
@@ -392,12 +413,13 @@ def draw_ringamp(half, x0, net):
     for kind, (w, l), d, g, s, fingers in RINGAMP_PFETS:
         x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
     x_outer = x
-    taken = [half.sign * (sx - half.centre)
-             for sx in [s[1] for s in stubs[first[0]:]] + [s[1] for s in local_stubs[first[1]:]]]
+    taken_local = [half.sign * (s[1] - half.centre) for s in local_stubs[first[1]:]]
+    taken = taken_local + [half.sign * (s[1] - half.centre) for s in stubs[first[0]:]]
 
     x = x0
     for kind, (w, l), d, g, s, fingers in RINGAMP_NFETS:
-        while not clear_of(stub_columns(x, l, fingers), taken):
+        while not clear_of(mosfet_stubs(x, kind, l, net(d), net(g), net(s), fingers)[1],
+                           taken, taken_local):
             x += 0.05
         x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
 
@@ -406,7 +428,7 @@ def draw_ringamp(half, x0, net):
     x_resistors = x
     bottom = 0.0
     for length, top_net, bottom_net in RINGAMP_RESISTORS:
-        while not clear_of((x, x + 0.6), taken):
+        while not clear_of(((x, net(top_net)), (x + 0.6, net(bottom_net))), taken, taken_local):
             x += 0.05
         bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
         x += 1.5
