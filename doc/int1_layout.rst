@@ -17,9 +17,11 @@ capacitor array.
 Each ringamp starts at the centre line, so both input inverters form a
 matched pair there. Its pfets are packed in the upper row and its nfets in
 the lower row, each row in its own order, and the five resistors stand below
-the nfet row next to the second stage. An nfet or resistor is moved outward
-until its met2 stubs clear every pfet stub, because those stubs rise past
-the pfet row. The input pfet (32/2) is drawn as four 8/2 fingers and the
+the nfet row next to the second stage. A source on vss or vdd runs on met1
+straight to its tap row wherever it clears the gate contact, so most
+devices need no supply stub. An nfet or resistor is moved outward until its
+met2 stubs clear the pfet stubs they would meet, because a stub to the bus
+rises past the pfet row. The input pfet (32/2) is drawn as four 8/2 fingers and the
 slewing switch pfet (16/0.35) as two 8/0.35 fingers, each in one diffusion
 with shared source and drain columns and one gate contact. The resistor
 string is drawn as three resistors (24 um, 12 um and 10 um, as in
@@ -93,28 +95,31 @@ nodes coupled to each other and to the other half's output (section 3).
 =========
 
 The results are given in the table below. The size comes from ``make
-layout``, the DRC, LVS and extraction rows from ``signoff run
-signoff/int1.toml --only drc,lvs,pex``, and the gain row from ``signoff sim
-signoff/filter.toml response --corner tt``, in which the extracted int1
-stands in the filter.
+layout``, and the DRC, LVS and extraction rows from ``signoff run
+signoff/int1.toml --only drc,lvs,pex``.
 
 ==========================  ==============================
 Item                        Result
 ==========================  ==============================
-Size                        233.1 um x 451.1 um, 105147 um2
+Size                        209.9 um x 452.3 um, 94933 um2
 DRC (KLayout and Magic)     no violation
 LVS                         108 devices and 20 ports match
-Extracted wiring            5106 fF, capacitance only
-Gain at 200 kHz, tt         -2.897 dB (limit -3.5 to -2.5)
+Extracted wiring            5002 fF, capacitance only
 Settling at tt, extracted   not measured on this layout
 ==========================  ==============================
 
-The schematic gives -2.88 dB for the same row (``README.md``). The gain at
-20 kHz (the function bench) was not run on this layout.
-
 The previous layout measured 259.6 um x 384.3 um (99745 um2) and 4088 fF of
-wiring. The wiring rose because of the vss shields, which add about 95 fF to
-each summing node and about 100 fF to each output, nearly all to vss.
+wiring. The wiring rose because of the vss shields, which add 68 fF to
+81 fF to each summing node and about 95 fF to each output, nearly all to
+vss.
+
+The filter's gain at 200 kHz was measured once, with ``signoff sim
+signoff/filter.toml response --corner tt`` on commit 89131f4, in which the
+extracted int1 stands in the filter. That commit holds the array, bus and
+switch order described here but not yet the supply sources tied to the tap
+rows. It gave -2.897 dB (limit -3.5 dB to -2.5 dB), against -2.88 dB on the
+schematic in ``README.md``. The gain at 20 kHz (the function bench) was not
+run on either layout.
 
 The largest couplings between the halves are compared in the table below,
 each the sum of the Cw lines of one net pair in the netlist written by the
@@ -124,46 +129,46 @@ same extraction. The "before" column is the layout of commit a358bad.
 Net pair           Before    After
 =================  ========  =======
 outn, outp         73.0 fF   5.2 fF
-sump, sumn         47.6 fF   4.9 fF
+sump, sumn         47.6 fF   5.0 fF
 outn, sump         31.6 fF   1.2 fF
-outp, sumn         28.4 fF   1.5 fF
+outp, sumn         28.4 fF   1.4 fF
 cfbbotp, cinbotn   14.0 fF   0.7 fF
 v2p, vinn          13.8 fF   0.1 fF
+cinbotp, outn      13.8 fF   1.0 fF
 outp, vinn         13.5 fF   0.2 fF
-cinbotp, outn      13.8 fF   1.1 fF
 cintopp, outn      12.8 fF   0.3 fF
-cfbtopp, cintopn   12.5 fF   0.7 fF
-cfbtopp, topn      11.6 fF   0.5 fF
+cfbtopp, cintopn   12.5 fF   0.5 fF
+cfbtopp, topn      11.6 fF   0.4 fF
 cfbbotp, cintopn   11.2 fF   0.2 fF
 cfbbotp, topn      9.9 fF    0.1 fF
-crossp, sumn       9.5 fF    0.6 fF
+crossp, sumn       9.5 fF    0.3 fF
 =================  ========  =======
 
 Every other pair of a node of one half and a top-plate or summing node of
 the other half is under 1 fF, and so is every pair of a bottom-plate net and
-a top-plate net of another capacitor, except ownp to sump (1.3 fF). The
-pairs of a switch's own terminals (cfbbotp and v2n 10.4 fF, crossn and outp
-6.5 fF) lie across that switch and are left out of the table.
+a top-plate net of another capacitor. The pairs of a switch's own terminals
+(cfbbotp and v2n 10.6 fF, crossn and outp 6.5 fF) lie across that switch
+and are left out of the table.
 
 The extracted wiring capacitance of the ringamp's inner nets is given in the
 table below (P half, total to all other nets, from the same extraction). The
-N half is within 1.6 fF of it.
+N half is within 1.2 fF of it.
 
 ============  ========  =======
 Net           Before    After
 ============  ========  =======
-x1            21.2 fF   16.8 fF
-xp            9.5 fF    10.9 fF
+x1            21.2 fF   18.0 fF
+xp            9.5 fF    8.9 fF
 xn            10.5 fF   9.4 fF
-xps           12.8 fF   12.7 fF
-xns           13.2 fF   13.1 fF
+xps           12.8 fF   11.8 fF
+xns           13.2 fF   11.9 fF
 sp            9.2 fF    6.5 fF
-sn            4.9 fF    4.7 fF
+sn            4.9 fF    5.4 fF
 ============  ========  =======
 
-Of the 16.8 fF on x1, 6.7 fF goes to vss, 4.4 fF to the summing node and
-3.3 fF to vdd. The resistor string's nets (xp, xn, xns and xps) stay at
-9 fF to 15 fF. Their lower ends are reached by met2 runs up to 41 um long
+Of the 18.0 fF on x1, 5.3 fF goes to vss, 5.1 fF to the summing node and
+3.0 fF to vdd. The resistor string's nets (xp, xn, xns and xps) stay at
+9 fF to 13 fF. Their lower ends are reached by met2 runs up to 41 um long
 (xp, from the 24 um resistor), but taking those runs up on met4 or doubling
 the resistor pitch moved each of these nets by under 1.5 fF in the same
 extraction, so neither was kept. None of these nets is yet below the 4 fF

@@ -28,13 +28,13 @@ at different heights so that it crosses only tracks of the other layer. The
 met3 strip needs 1.2 um from each bottom plate, so the column pitch grew
 from 9.35 um to 10.95 um. The switches are ordered so that top-plate and
 bottom-plate switches form separate groups. The same extraction then gave
-0.1 fF to 0.7 fF for the pairs above, outp to outn 5.2 fF and sump to sumn
-4.9 fF.
+0.1 fF to 0.2 fF for the bottom-plate and port pairs above, outn to sump
+1.2 fF, outp to sumn 1.4 fF, outp to outn 5.2 fF and sump to sumn 5.0 fF.
 
 What is left comes mostly from the stubs of one half's units crossing the
 other half's tracks in the same channel. With two metal layers in a channel
 that crossing cannot be avoided, and narrowing the stubs to 0.34 um only
-took sump to sumn from 5.3 fF to 4.9 fF. On the new layout only the
-response bench was run (``signoff sim signoff/filter.toml response --corner
-tt``), giving -2.897 dB at 200 kHz against -2.88 dB on the schematic. The
-gain at 20 kHz over the corners was not measured again.
+took sump to sumn from 5.3 fF to 4.9 fF. Only the response bench was run
+on the shielded layout (``signoff sim signoff/filter.toml response --corner
+tt``, on commit 89131f4), giving -2.897 dB at 200 kHz against -2.88 dB on
+the schematic. The gain at 20 kHz over the corners was not measured again.
