@@ -29,7 +29,8 @@ TGATE_PFET       = (12.0, 0.35)
 
 # ringamp MOSFETs, w and l
 INVERTER_NFET    = (8.0,  1.0)
-INVERTER_PFET    = (8.0,  2.0)          # one of four fingers, 32/2 in all
+INVERTER_PFET    = (8.0,  2.0)          # a finger
+INVERTER_FINGERS = 4
 CLAMP_NFET       = (1.5,  2.0)
 CLAMP_PFET       = (3.0,  2.0)
 SECOND_NFET      = (1.5,  0.75)
@@ -39,7 +40,8 @@ HOLD_PFET        = (1.2,  1.4)
 SLEW_NFET        = (1.0,  0.5)
 SLEW_PFET        = (8.0,  0.5)
 SWITCH_NFET      = (2.0,  0.15)
-SWITCH_PFET      = (8.0,  0.35)         # one of two fingers, 16/0.35 in all
+SWITCH_PFET      = (8.0,  0.35)         # a finger
+SWITCH_FINGERS   = 2
 
 # ringamp res_high_po lengths at w = 0.35
 RESISTOR_WIDTH   = 0.35
@@ -54,19 +56,23 @@ NOR_PFET         = (4.0,  0.15)
 NOT_NFET         = (2.0,  0.15)
 NOT_PFET         = (4.0,  0.15)
 
-# ringamp columns from the centre line out, each an nfet and a pfet as
-# (kind, (w, l), drain, gate, source)
-RINGAMP_COLUMNS = [
-    (("nfet",    INVERTER_NFET, "x1",  "in",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss"), ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (None,                                            ("pfetlvt", INVERTER_PFET, "x1", "in", "vdd")),
-    (("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss"), ("pfetlvt", CLAMP_PFET,    "x1", "x1", "vdd")),
-    (("nfetlvt", SLEW_NFET,     "out", "xns", "sn"),  ("pfetlvt", SECOND_PFET,   "xps", "x1", "vdd")),
-    (("nfetlvt", SWITCH_NFET,   "sn",  "on",  "vss"), ("pfetlvt", SLEW_PFET,     "out", "xps", "sp")),
-    (("nfetlvt", HOLD_NFET,     "out", "xn",  "vss"), ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
-    (None,                                            ("pfetlvt", SWITCH_PFET,   "sp", "onb", "vdd")),
-    (None,                                            ("pfetlvt", HOLD_PFET,     "out", "xp", "vdd")),
+# ringamp rows from the centre line out, as (kind, (w, l), drain, gate,
+# source, fingers)
+RINGAMP_PFETS = [
+    ("pfetlvt", INVERTER_PFET, "x1",  "in",  "vdd", INVERTER_FINGERS),
+    ("pfetlvt", CLAMP_PFET,    "x1",  "x1",  "vdd", 1),
+    ("pfetlvt", SECOND_PFET,   "xps", "x1",  "vdd", 1),
+    ("pfetlvt", SLEW_PFET,     "out", "xps", "sp",  1),
+    ("pfetlvt", SWITCH_PFET,   "sp",  "onb", "vdd", SWITCH_FINGERS),
+    ("pfetlvt", HOLD_PFET,     "out", "xp",  "vdd", 1),
+]
+RINGAMP_NFETS = [
+    ("nfet",    INVERTER_NFET, "x1",  "in",  "vss", 1),
+    ("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss", 1),
+    ("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss", 1),
+    ("nfetlvt", SLEW_NFET,     "out", "xns", "sn",  1),
+    ("nfetlvt", SWITCH_NFET,   "sn",  "on",  "vss", 1),
+    ("nfetlvt", HOLD_NFET,     "out", "xn",  "vss", 1),
 ]
 
 # res_high_po: length, top end, bottom end
@@ -87,21 +93,24 @@ LOGIC_COLUMNS = {
 }
 
 # Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
-# other one. The two bottom-plate shorts are split, one to each half.
+# other one. The top-plate switches sit next to the ringamp, the reset
+# switch between them and the bottom-plate switches, and the ports' switches
+# furthest out, so no bottom-plate net of one half runs beside a summing-side
+# net. The two bottom-plate shorts are split, one to each half, at the end.
 TGATES = [
-    ("sum{h}",    "out{h}",   "rst", "rstb"),
     ("top{h}",    "sum{h}",   "p2",  "p2b"),
     ("top{h}",    "vtop",     "p1",  "p1b"),
-    ("own{h}",    "out{h}",   "p2d", "p2db"),
-    ("own{h}",    "vcm",      "p1d", "p1db"),
-    ("cross{h}",  "out{o}",   "p2d", "p2db"),
-    ("cross{h}",  "vcm",      "p1d", "p1db"),
-    ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
     ("cintop{h}", "vtop",     "p1",  "p1b"),
     ("cintop{h}", "sum{h}",   "p2",  "p2b"),
-    ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
-    ("cfbtop{h}", "vtop",     "p1",  "p1b"),
     ("cfbtop{h}", "sum{h}",   "p2",  "p2b"),
+    ("cfbtop{h}", "vtop",     "p1",  "p1b"),
+    ("sum{h}",    "out{h}",   "rst", "rstb"),
+    ("own{h}",    "out{h}",   "p2d", "p2db"),
+    ("cross{h}",  "out{o}",   "p2d", "p2db"),
+    ("own{h}",    "vcm",      "p1d", "p1db"),
+    ("cross{h}",  "vcm",      "p1d", "p1db"),
+    ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
+    ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
 ]
 SHORTS = {"p": ("cinbotp", "cinbotn", "p2d", "p2db"),
           "n": ("cfbbotp", "cfbbotn", "p2d", "p2db")}
@@ -168,7 +177,8 @@ class Half:
 
 PTAP_Y      = 0.0
 NFET_Y      = 2.0
-ALL_COLUMNS = RINGAMP_COLUMNS + LOGIC_COLUMNS["p"] + LOGIC_COLUMNS["n"]
+ALL_COLUMNS = ([(n, None) for n in RINGAMP_NFETS] + [(None, p) for p in RINGAMP_PFETS]
+               + LOGIC_COLUMNS["p"] + LOGIC_COLUMNS["n"])
 NFET_TOP    = NFET_Y + max([n[1][0] for n, _ in ALL_COLUMNS if n] + [TGATE_NFET[0]])
 LOCAL_Y     = NFET_TOP + 1.0
 LOCAL_PITCH = 1.0
@@ -185,6 +195,8 @@ TRACK_PITCH = 1.2
 # next to the supplies, far from the summing-node tracks, so that their
 # coupling into sump and sumn stays small and alike.
 BUS_FIRST   = ["vss", "vdd", "slew", "slewb", "slewm"]
+QUIET       = {"vss", "vdd", "slew", "slewb", "slewm", "vcm", "vtop", "rst", "rstb",
+               "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"}
 ARRAY_PITCH = 1.4
 TRACK_WIDTH = 0.4
 STUB_WIDTH  = 0.3
@@ -260,14 +272,32 @@ def contacts_along(y0, length, pitch=0.5, margin=0.06):
     return [first + k * pitch for k in range(count)]
 
 
-def mosfet(half, x_source, kind, w, l, drain, gate, source):
-    """Vertical gate, source on the inner side. Returns the outer edge."""
+def mosfet_stubs(x_source, kind, l, drain, gate, source, fingers=1):
+    """Columns, stubs as (x, net) and the columns tied to the tap row."""
     upper = kind.startswith("p")
-    y0 = PFET_Y if upper else NFET_Y
     # short gates get wider contact spacing to keep met1 columns 0.14 apart
     gap = max(0.15, (0.46 - l) / 2)
-    x_gate = x_source + gap
-    x_drain = x_gate + l + gap
+    columns = [x_source + k * (2 * gap + l) for k in range(fingers + 1)]
+    x_gate_centre = columns[-2] + gap + l / 2
+    supply = "vdd" if upper else "vss"
+
+    # a supply source reaches its tap on met1 where it clears the gate strap
+    tied = [x for k, x in enumerate(columns)
+            if k % 2 == 0 and source == supply and x + 0.5 <= x_gate_centre]
+    points = [(x, drain if k % 2 else source) for k, x in enumerate(columns) if x not in tied]
+    points.append((columns[-1] + 0.6, gate))
+    return columns, points, tied
+
+
+def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1):
+    """Vertical gates, source on the inner side, fingers sharing source and
+    drain columns. Returns the outer edge."""
+    upper = kind.startswith("p")
+    y0 = PFET_Y if upper else NFET_Y
+    gap = max(0.15, (0.46 - l) / 2)
+    columns, points, tied = mosfet_stubs(x_source, kind, l, drain, gate, source, fingers)
+    x_gate = columns[-2] + gap
+    x_drain = columns[-1]
     x_gate_stub = x_drain + 0.6
 
     half.box("diff", x_source - 0.17, y0, x_drain + 0.17, y0 + w)
@@ -278,26 +308,35 @@ def mosfet(half, x_source, kind, w, l, drain, gate, source):
 
     # source and drain columns
     rows = contacts_along(y0, w)
-    for x_column, net in ((x_source, source), (x_drain, drain)):
+    for k, x_column in enumerate(columns):
+        net = drain if k % 2 else source
         for y in rows:
             half.square("licon", x_column, y, 0.17)
             half.square("mcon", x_column, y, 0.17)
         bottom = min(rows[0] - 0.165, y0 + w / 2 - 0.3)
         top_edge = max(rows[-1] + 0.165, y0 + w / 2 + 0.3)
         half.box("li", x_column - 0.085, bottom, x_column + 0.085, top_edge)
+        if x_column in tied:
+            if upper:
+                top_edge = NTAP_Y + 0.5
+            else:
+                bottom = PTAP_Y + 0.1
         half.box("met1", x_column - 0.16, bottom, x_column + 0.16, top_edge)
-        half.square("via1", x_column, y0 + w / 2, 0.15)
-        stub(net, half.x(x_column), y0 + w / 2)
+        if x_column not in tied:
+            half.square("via1", x_column, y0 + w / 2, 0.15)
+            stub(net, half.x(x_column), y0 + w / 2)
 
     # gate and its head, below an nfet and above a pfet
     head = max(l, 0.4)
     x_centre = x_gate + l / 2
-    if upper:
-        y_head = y0 + w + 0.5
-        half.box("poly", x_gate, y0 - 0.13, x_gate + l, y_head)
-    else:
-        y_head = y0 - 0.5
-        half.box("poly", x_gate, y_head, x_gate + l, y0 + w + 0.13)
+    y_head = y0 + w + 0.5 if upper else y0 - 0.5
+    for x_column in columns[:-1]:
+        if upper:
+            half.box("poly", x_column + gap, y0 - 0.13, x_column + gap + l, y_head)
+        else:
+            half.box("poly", x_column + gap, y_head, x_column + gap + l, y0 + w + 0.13)
+    if fingers > 1:
+        half.box("poly", x_source + gap, y_head - 0.2, x_gate + l, y_head + 0.2)
     half.box("poly", x_centre - head / 2, y_head - 0.2, x_centre + head / 2, y_head + 0.2)
     half.square("licon", x_centre, y_head, 0.17)
     half.square("npc", x_centre, y_head, 0.37)
@@ -354,6 +393,50 @@ def draw_columns(half, x, columns, net):
     return x
 
 
+def clear_of(points, taken, taken_local):
+    """Stubs from below to the bus must miss every pfet stub, and those to the
+    inner tracks every pfet stub that also ends there."""
+    for x, net in points:
+        for t in (taken_local if net in LOCAL_NAMES else taken):
+            if abs(x - t) < 0.45:
+                return False
+    return True
+
+
+def draw_ringamp(half, x0, net):
+    """The pfets, then the nfets and resistors beneath them, each row packed on
+    its own. Stubs from below run up past the pfet row, so every nfet and
+    resistor is moved out until its stubs miss the pfets' stubs. Returns the
+    outer edge."""
+    first = len(stubs), len(local_stubs)
+    x = x0 + 0.17
+    for kind, (w, l), d, g, s, fingers in RINGAMP_PFETS:
+        x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
+    x_outer = x
+    taken_local = [half.sign * (s[1] - half.centre) for s in local_stubs[first[1]:]]
+    taken = taken_local + [half.sign * (s[1] - half.centre) for s in stubs[first[0]:]]
+
+    x = x0
+    for kind, (w, l), d, g, s, fingers in RINGAMP_NFETS:
+        while not clear_of(mosfet_stubs(x, kind, l, net(d), net(g), net(s), fingers)[1],
+                           taken, taken_local):
+            x += 0.05
+        x = mosfet(half, x, kind, w, l, net(d), net(g), net(s), fingers) + 1.17
+
+    # resistors below the nfets, next to the second stage
+    x += 0.3
+    x_resistors = x
+    bottom = 0.0
+    for length, top_net, bottom_net in RINGAMP_RESISTORS:
+        while not clear_of(((x, net(top_net)), (x + 0.6, net(bottom_net))), taken, taken_local):
+            x += 0.05
+        bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
+        x += 1.5
+    half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    half.box("psdm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    return max(x_outer, x), bottom
+
+
 def draw_half(half, name):
     other = "n" if name == "p" else "p"
 
@@ -365,17 +448,7 @@ def draw_half(half, name):
         return local.get(text, text)
 
     # ringamp, its input inverter next to the centre line
-    x = draw_columns(half, 0.8, RINGAMP_COLUMNS, net)
-
-    # its resistors, below the strip
-    x += 0.5
-    x_resistors = x
-    bottom = 0.0
-    for length, top_net, bottom_net in RINGAMP_RESISTORS:
-        bottom = min(bottom, resistor(half, x, length, net(top_net), net(bottom_net)))
-        x += 1.5
-    half.box("rpm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
-    half.box("psdm", x_resistors - 0.7, bottom - 0.3, x - 1.5 + 0.9, RESISTOR_Y + 0.3)
+    x, bottom = draw_ringamp(half, 0.8, net)
     x += 1.0
 
     # transmission gates
@@ -415,7 +488,7 @@ def draw_taps(x1, x2):
 # ----------------------------------------------------------------------------
 
 ROWS, COLUMNS = 10, 12                   # inside the ring of dummies
-CAP_PITCH_X = UNIT_SIDE + 1.6            # bottom plates 1.2 um apart (capm.2b)
+CAP_PITCH_X = UNIT_SIDE + 3.2            # room for a vss met3 track 1.2 um off each bottom plate (capm.2b)
 
 UNIT_NETS = {
     "A": ("sum{h}", "out{h}"), "L": ("out{h}", "vss"),
@@ -423,6 +496,28 @@ UNIT_NETS = {
     "O": ("top{h}", "own{h}"), "X": ("top{h}", "cross{h}"),
     "D": ("vss", "vss"),
 }
+
+
+TOP_PLATES = ("sum", "cintop", "cfbtop", "top")
+
+
+def group(net):
+    """Half and plate side of a net. Nets of different groups never run side
+    by side without a vss track between them."""
+    if net == "vss":
+        return None
+    return (net[-1], "top" if net[:-1] in TOP_PLATES else "bottom")
+
+
+def shielded(nets, groups):
+    """Nets in the given group order, vss between groups."""
+    ordered = []
+    for wanted in groups:
+        members = [n for n in nets if group(n) == wanted]
+        if members and ordered:
+            ordered.append("vss")
+        ordered += members
+    return ordered
 
 
 def array_plan():
@@ -482,108 +577,132 @@ def draw_unit(x, y):
 
 
 def draw_array(centre, y_base):
-    """Rows from the top. Below each row runs a channel: met3 tracks for the
-    top plates of the row above, then met4 tracks for the bottom plates of
-    the row below. Top plate tracks run left to met4 spines, bottom plate
-    tracks right to met3 spines."""
+    """Rows from the top. Between two rows runs a channel: met4 tracks for the
+    bottom plates of the row below, a vss track on met3 and met4, then met3
+    tracks for the top plates of the row above. Top plate tracks run left to
+    met4 spines, bottom plate tracks right to met3 spines."""
     grid, halves = array_plan()
     rows, columns = len(grid), len(grid[0])
-    x_left = centre - (columns * CAP_PITCH_X - 1.6) / 2
+    x_left = centre - ((columns - 1) * CAP_PITCH_X + UNIT_SIDE) / 2
     column_x = [x_left + c * CAP_PITCH_X for c in range(columns)]
+    x_right = column_x[-1] + UNIT_SIDE
+    xc = [x + UNIT_SIDE / 2 for x in column_x]
     nets = [[unit_nets(grid[r][c], halves[r][c]) for c in range(columns)] for r in range(rows)]
 
     def order(values):
         return sorted(set(values), key=values.index)
 
-    def shielded(values):
-        """P nets, then vss, then N nets, so vss runs between the halves."""
-        return sorted(set(values), key=lambda n: (1 if n == "vss" else 2 if n.endswith("n") else 0, values.index(n)))
+    bottom_groups = [("n", "bottom"), ("p", "bottom")]
+    top_groups = [("p", "bottom"), ("p", "top"), ("n", "top"), ("n", "bottom")]
 
-    # channel plan from the bottom up: channel k lies below row k - 1
-    channels = []
-    for k in range(rows, -1, -1):
-        tops = shielded([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
-        bottoms = shielded([nets[k][c][1] for c in range(columns)]) if k < rows else []
-        channels.append((k, tops, bottoms))
-
-    y = y_base
-    row_y = {}
-    top_tracks = []                    # (net, y, x stub)
-    bottom_tracks = []
-    for k, tops, bottoms in channels:
-        if k < rows:
-            # capm of row k sits here; the channel below it is done
-            row_y[k] = y
-            y += UNIT_SIDE
-        cursor = y + 0.8 + 0.2
-        if k < rows:
-            cursor = y + 1.6
-        centres_bottom = []
-        for net in reversed(bottoms):
-            centres_bottom.append((net, cursor))
-            cursor += ARRAY_PITCH
-        if bottoms:
-            cursor += 0.8 if tops else 0.0
-        if k < rows and tops:
-            cursor = max(cursor, y + 1.6 + 0.2)
-        centres_top = []
-        for net in reversed(tops):
-            centres_top.append((net, cursor))
-            cursor += ARRAY_PITCH
-        y = cursor - ARRAY_PITCH + 0.2 + 1.5 if tops else cursor + 0.6
-        for net, yc in centres_bottom:
-            bottom_tracks.append((net, yc, k))
-        for net, yc in centres_top:
-            top_tracks.append((net, yc, k - 1))
-    y_array_top = y
-
-    # units and their stubs
-    for r in range(rows):
-        for c in range(columns):
-            x = column_x[c]
-            draw_unit(x, row_y[r])
-    xc = [x + UNIT_SIDE / 2 for x in column_x]
+    # spines, a vss spine first and between groups
+    top_nets = order([n[0] for row in nets for n in row if n[0] != "vss"])
+    bottom_nets = order([n[1] for row in nets for n in row if n[1] != "vss"])
+    left = ["vss"] + shielded(top_nets, top_groups)
+    right = ["vss"] + shielded(bottom_nets, [("p", "bottom"), ("n", "bottom")])
     spine_left = {}
     spine_right = {}
-    top_nets = order([n[0] for row in nets for n in row])
-    bottom_nets = order([n[1] for row in nets for n in row])
-    for i, net in enumerate(top_nets):
-        spine_left[net] = x_left - 2.0 - i * 1.2
-    x_right = column_x[-1] + UNIT_SIDE
-    for i, net in enumerate(bottom_nets):
-        spine_right[net] = x_right + 2.2 + i * 1.2
+    for i, net in enumerate(left):
+        spine_left.setdefault(net, []).append(x_left - 2.0 - i * 1.2)
+    for i, net in enumerate(right):
+        spine_right.setdefault(net, []).append(x_right + 2.2 + i * 1.2)
+    field_left = min(spine_left["vss"] + [x for xs in spine_left.values() for x in xs]) - 0.3
+    field_right = max(x for xs in spine_right.values() for x in xs) + 0.3
 
+    # channel plan from the bottom up: channel k lies below row k - 1
+    y = y_base
+    row_y = {}
+    divider_y = {}
+    tracks = []                        # (net, y, layer, row)
+    for k in range(rows, -1, -1):
+        if k < rows:
+            row_y[k] = y
+            y += UNIT_SIDE
+        bottoms = order([nets[k][c][1] for c in range(columns)]) if k < rows else []
+        tops = order([nets[k - 1][c][0] for c in range(columns)]) if k > 0 else []
+        zones = []
+        for values, groups, layer, row in ((bottoms, bottom_groups, "met4", k),
+                                           (tops, top_groups, "met3", k - 1)):
+            if not values:
+                continue
+            # vss at the edge next to the row, so no track faces the plates
+            entries = shielded([n for n in values if n != "vss"], groups)
+            entries = ["vss"] + entries if layer == "met4" else entries + ["vss"]
+            zones.append([(net, layer, row) for net in entries])
+        if len(zones) == 2:
+            zones.insert(1, [("vss", "both", None)])
+        cursor = y + 1.6 if k < rows else y + 1.0
+        for zone in zones:
+            for net, layer, row in zone:
+                tracks.append((net, cursor, layer, row))
+                if layer == "both":
+                    divider_y[k] = cursor
+                cursor += ARRAY_PITCH
+        y = cursor - ARRAY_PITCH + 0.2 + 1.5
+    y_array_top = y
+
+    # units
+    for r in range(rows):
+        for c in range(columns):
+            draw_unit(column_x[c], row_y[r])
+
+    # vss between neighbouring units, met3 up to the divider above and met4
+    # down to the one below, so they cross only the other layer's tracks
+    for r in range(1, rows - 1):
+        for c in range(1, columns - 2):
+            x = column_x[c] + UNIT_SIDE + (CAP_PITCH_X - UNIT_SIDE) / 2
+            box("met3", x - 0.2, row_y[r] - 0.2, x + 0.2, divider_y[r] + 0.2)
+            box("met4", x - 0.2, divider_y[r + 1] - 0.2, x + 0.2, row_y[r] + UNIT_SIDE + 0.2)
+
+    # tracks and their stubs
     spans = {}
-    for net, yc, r in top_tracks:
-        cells = [c for c in range(columns) if nets[r][c][0] == net]
+    for net, yc, layer, r in tracks:
+        cells = []
+        if r is not None:
+            plate = 0 if layer == "met3" else 1
+            cells = [c for c in range(columns) if nets[r][c][plate] == net]
         for c in cells:
-            box("met4", xc[c] - 0.3, yc - 0.2, xc[c] + 0.3, row_y[r] + 0.5)
+            if layer == "met3":
+                box("met4", xc[c] - 0.17, yc - 0.2, xc[c] + 0.17, row_y[r] + 0.5)
+            else:
+                box("met3", xc[c] - 0.17, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.17, yc + 0.2)
             square("via3", xc[c], yc, 0.2)
-        box("met3", spine_left[net] - 0.3, yc - TRACK_WIDTH / 2, xc[max(cells)] + 0.3, yc + TRACK_WIDTH / 2)
-        square("via3", spine_left[net], yc, 0.2)
-        spans.setdefault(("left", net), []).append(yc)
-    for net, yc, r in bottom_tracks:
-        cells = [c for c in range(columns) if nets[r][c][1] == net]
-        for c in cells:
-            box("met3", xc[c] - 0.3, row_y[r] + UNIT_SIDE - 0.5, xc[c] + 0.3, yc + 0.2)
-            square("via3", xc[c], yc, 0.2)
-        box("met4", xc[min(cells)] - 0.3, yc - TRACK_WIDTH / 2, spine_right[net] + 0.3, yc + TRACK_WIDTH / 2)
-        square("via3", spine_right[net], yc, 0.2)
-        spans.setdefault(("right", net), []).append(yc)
+        half_width = TRACK_WIDTH / 2
+        if net == "vss":
+            # shields span the array and the spine field on their own side
+            if layer in ("met3", "both"):
+                box("met3", field_left, yc - half_width, x_right + 0.5, yc + half_width)
+                for x in spine_left["vss"]:
+                    square("via3", x, yc, 0.2)
+            if layer in ("met4", "both"):
+                box("met4", x_left - 0.5, yc - half_width, field_right, yc + half_width)
+                for x in spine_right["vss"]:
+                    square("via3", x, yc, 0.2)
+            continue
+        if layer == "met3":
+            x = spine_left[net][0]
+            box("met3", x - 0.3, yc - half_width, xc[max(cells)] + 0.3, yc + half_width)
+            square("via3", x, yc, 0.2)
+            spans.setdefault(("left", net, x), []).append(yc)
+        else:
+            x = spine_right[net][0]
+            box("met4", xc[min(cells)] - 0.3, yc - half_width, x + 0.3, yc + half_width)
+            square("via3", x, yc, 0.2)
+            spans.setdefault(("right", net, x), []).append(yc)
+    for side, spines in (("left", spine_left), ("right", spine_right)):
+        for x in spines["vss"]:
+            spans[(side, "vss", x)] = [y_array_top - 1.5]
 
     # spines down to just above the array's base, then to the bus as met4
-    for (side, net), ys in spans.items():
+    for (side, net, x), ys in spans.items():
         if side == "left":
-            x = spine_left[net]
             box("met4", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
         else:
-            x = spine_right[net]
             box("met3", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
             square("via3", x, y_base - 0.7, 0.2)
             box("met4", x - 0.3, y_base - 1.0, x + 0.3, y_base - 0.4)
         drops.append((net, x, y_base - 0.7))
-    return (min(spine_left.values()) - 0.3, y_base - 1.0,
-            max(spine_right.values()) + 0.3, y_array_top)
+    return field_left, y_base - 1.0, field_right, y_array_top
 
 
 # ----------------------------------------------------------------------------
@@ -600,22 +719,52 @@ def bus_levels():
     return reach, level, count
 
 
+def bus_heights():
+    """Height of each level, with a vss shield between two levels unless both
+    carry only supplies, clocks and references. Returns the shields' heights
+    and the top of the bus."""
+    _, level, count = bus_levels()
+    quiet = [all(net in QUIET for net, at in level.items() if at == i) for i in range(count)]
+    heights = []
+    shields = []
+    y = BUS_Y
+    for i in range(count):
+        if i and not (quiet[i - 1] and quiet[i]):
+            shields.append(y)
+            y += TRACK_PITCH
+        heights.append(y)
+        y += TRACK_PITCH
+    return heights, shields, y - TRACK_PITCH
+
+
 def draw_bus():
     reach, level, _ = bus_levels()
+    heights, shields, _ = bus_heights()
     for net, (low, high) in reach.items():
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
         if net in PORTS:
             box("met3pin", low - 0.3, y - TRACK_WIDTH / 2, low + 0.5, y + TRACK_WIDTH / 2)
             top.shapes(index["met3label"]).insert(db.Text(net, db.Trans(nm(low + 0.1), nm(y))))
     for net, x, y_from in stubs:
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met2", x - STUB_WIDTH / 2, y_from - 0.16, x + STUB_WIDTH / 2, y + 0.2)
         square("via2", x, y, 0.2)
     for net, x, y_from in drops:
-        y = BUS_Y + level[net] * TRACK_PITCH
+        y = heights[level[net]]
         box("met4", x - 0.3, y - 0.2, x + 0.3, y_from + 0.3)
         square("via3", x, y, 0.2)
+
+    # shields, tied to the vss track by met2 beyond both ends
+    y_vss = heights[level["vss"]]
+    for x in (x_min - 1.2, x_max + 1.2):
+        box("met3", x - 0.3, y_vss - TRACK_WIDTH / 2, x + 0.3, y_vss + TRACK_WIDTH / 2)
+        box("met2", x - STUB_WIDTH / 2, y_vss - 0.2, x + STUB_WIDTH / 2, max(shields + [y_vss]) + 0.2)
+        for y in [y_vss] + shields:
+            square("via2", x, y, 0.2)
+    box("met3", x_min - 1.5, y_vss - TRACK_WIDTH / 2, x_max + 1.5, y_vss + TRACK_WIDTH / 2)
+    for y in shields:
+        box("met3", x_min - 1.5, y - TRACK_WIDTH / 2, x_max + 1.5, y + TRACK_WIDTH / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -665,8 +814,7 @@ draw_local()
 target = array_cell
 draw_array(centre, 0.0)
 target = top
-_, _, levels = bus_levels()
-base = BUS_Y + levels * TRACK_PITCH + 2.0
+base = bus_heights()[2] + 2.0
 drops[:] = [(net, x, y + base) for net, x, y in drops]
 draw_bus()
 top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(0, nm(base))))
