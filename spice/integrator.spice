@@ -65,16 +65,16 @@ xownvcmn  ownn vcm     psd psdb vdd vss  tgate
 xcrosson  crossn outp  pid pidb vdd vss  tgate
 xcrossvn  crossn vcm   psd psdb vdd vss  tgate
 
-* Estimated wire loads of int2, scaled from int1's extraction by the
-* integrating cells (21 against 45): the bottom plates put about 5 fF a cell
-* on the output, the top plates about 3 fF a cell on the summing node, and
-* the array's channels couple the halves.
-cwsump    sump vss  75f
-cwsumn    sumn vss  75f
-cwoutp    outp vss  145f
-cwoutn    outn vss  145f
-cwsums    sump sumn  25f
-cwouts    outp outn  35f
+* Estimated wire loads of int2, scaled from int1's extraction by the cells
+* on each net (21 integrating cells and 4 load cells against 45 and 4): the
+* shielded array puts about 10 fF a cell on the output and 7 fF a cell on
+* the summing node, and leaves a few fF between the halves.
+cwsump    sump vss  140f
+cwsumn    sumn vss  140f
+cwoutp    outp vss  240f
+cwoutn    outn vss  240f
+cwsums    sump sumn  3f
+cwouts    outp outn  3f
 cwtopp    topp vss  5f
 cwtopn    topn vss  5f
 cwownp    ownp vss  {3e-15 + 2.5e-15*own_cells}
@@ -84,20 +84,20 @@ cwcrossn  crossn vss  {3e-15 + 2.5e-15*cross_cells}
 
 * Ringamp inner nodes, as extracted in int1. The second-stage nodes are
 * high-impedance, so their wiring sets the integrating loop's damping.
-cwx1p     xampp.x1  vss  21f
-cwxnp     xampp.xn  vss  10.5f
-cwxpp     xampp.xp  vss  9.5f
-cwxnsp    xampp.xns vss  13f
-cwxpsp    xampp.xps vss  13f
-cwsnp     xampp.sn  vss  5f
-cwspp     xampp.sp  vss  9f
-cwx1n     xampn.x1  vss  21f
-cwxnn     xampn.xn  vss  10.5f
-cwxpn     xampn.xp  vss  9.5f
-cwxnsn    xampn.xns vss  13f
-cwxpsn    xampn.xps vss  13f
-cwsnn     xampn.sn  vss  5f
-cwspn     xampn.sp  vss  9f
+cwx1p     xampp.x1  vss  18f
+cwxnp     xampp.xn  vss  9.4f
+cwxpp     xampp.xp  vss  8.9f
+cwxnsp    xampp.xns vss  11.9f
+cwxpsp    xampp.xps vss  11.8f
+cwsnp     xampp.sn  vss  5.4f
+cwspp     xampp.sp  vss  6.5f
+cwx1n     xampn.x1  vss  18f
+cwxnn     xampn.xn  vss  9.4f
+cwxpn     xampn.xp  vss  8.9f
+cwxnsn    xampn.xns vss  11.9f
+cwxpsn    xampn.xps vss  11.8f
+cwsnn     xampn.sn  vss  5.4f
+cwspn     xampn.sp  vss  6.5f
 .ends integrator
 
 * ----------------------------------------------------------------------------
