@@ -4,19 +4,19 @@
 
 .subckt ringamp in out on onb vdd vss
 
-* Trip-point sigma is 970 uV at ss_hot. Beside each device is its threshold
-* sigma referred to the input, as benches/ringamp.sp prints it. The output
-* devices sit behind both gains and are left out.
+* Trip-point sigma is 1050 uV at tt. Beside each device is its threshold
+* sigma referred to the input at tt, as benches/ringamp.sp prints it. The
+* output devices sit behind both gains and are left out.
 
 * ----------------------------------------------------------------------------
 * Input inverter
 * ----------------------------------------------------------------------------
 
-* 8 um2 standard NMOS, trip-point matching, 694 uV
+* 8 um2 standard NMOS, trip-point matching, 692 uV
 xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * 64 um2 because the LVT slope is 10.9 mV um, LVT keeps ss_cold in strong
-* inversion, 566 uV
+* inversion, 569 uV
 xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
 
 * ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28   as=9.28  
 * hold and reset loops ring at 7 mV to 15 mV. At gain 14 the integrating loop
 * rang at ss_cold once the second-stage nodes carried the 10 fF to 13 fF of
 * wiring that int1's extraction shows (62 ns to settle), so the pair is
-* 1.5 times wider again.
+* 1.5 times wider again (159 uV NMOS, 232 uV PMOS).
 xmn4 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=2    ad=0.435  as=0.435  pd=3.58  ps=3.58
 xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58  ps=6.58
 
@@ -36,9 +36,9 @@ xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87  
 * Second stage
 * ----------------------------------------------------------------------------
 
-* 2.25 times the first cut's area at the same W/L, for matching (253 uV NMOS,
-* 174 uV PMOS). Four times added enough x1 capacitance to make the hold
-* loop ring.
+* 2.25 times the first cut's area at the same W/L, for matching (398 uV
+* NMOS, 251 uV PMOS behind the first stage's gain of 8.9). Four times added
+* enough x1 capacitance to make the hold loop ring.
 xmn2 xns x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.75 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
