@@ -49,7 +49,7 @@ capacitors:
 # Block benches, not rows: the ringamp in its feedback networks and the
 # switch on-resistance, each at the locked extremes.
 ringamp tgate clkgen refgen: build
-	for corner in tt ss_cold ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
 	done
 

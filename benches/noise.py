@@ -98,7 +98,7 @@ vunit     unit_bottom 0 0
 runit     unit_top 0 1g
 
 * feedback, input and load capacitors of one half, slewing pair enabled
-xamp      sum out vdd 0 vdd 0  ringamp
+xamp      sum out vdd 0 vdd 0  ringamp {amp_params}
 xfeedback sum out  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l} m={feedback}
 {input_line}
 {load_line}
@@ -135,6 +135,7 @@ def ringamp_noise(folder, label, header, netlist, network, unit):
     deck = Path(folder) / f"noise_{label}.sp"
     deck.write_text(NOISE_DECK.format(label=label, header=header, netlist=netlist,
                                       unit_w=unit[0], unit_l=unit[1], feedback=network["feedback"],
+                                      amp_params=network.get("amp_params", ""),
                                       input_line=cells_line("xinput", "sum", "drive", network["inputs"]),
                                       load_line=cells_line("xload", "out", "0", network["load"]),
                                       sum_wire=network["sum_wire"], out_wire=network["out_wire"]))
@@ -166,7 +167,8 @@ def networks(cells, loads):
     extra = loads["output_cells"]
     wires = {"sum_wire": loads["sum_wire"], "out_wire": loads["out_wire"]}
     return {
-        "int1": dict(wires, feedback=cells["ca"] + cells["own1"],
+        "int1": dict(wires, amp_params=loads.get("int1_ringamp", ""),
+                     feedback=cells["ca"] + cells["own1"],
                      inputs=cells["cin"] + cells["cfb"] + cells["cross1"],
                      load=cells["c12"] + extra),
         "int2": dict(wires, feedback=cells["cb"] + cells["own2"],
@@ -175,6 +177,14 @@ def networks(cells, loads):
         "int2_hold": dict(wires, feedback=cells["cb"], inputs=0,
                           load=loads["adc_cells"] + extra),
     }
+
+
+def int1_ringamp(spice_folder):
+    """The parameters int1 gives its ringamps (its input NMOS), as written."""
+    match = re.search(r"^xampp\s.*\bringamp\b(.*)$", Path(spice_folder, "int1.spice").read_text(), re.MULTILINE)
+    if not match:
+        raise NoiseError("int1.spice: no ringamp instance xampp found")
+    return match.group(1).strip()
 
 
 def output_loads(spice_folder, harness):
@@ -247,6 +257,7 @@ def main():
         raise NoiseError("integrator.spice: no unit cell size found")
     unit = (unit.group(1), unit.group(2))
     loads = output_loads(spice_folder, root / "benches" / "harness.inc")
+    loads["int1_ringamp"] = int1_ringamp(spice_folder)
 
     noise = {}
     unit_farad = None

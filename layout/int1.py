@@ -28,7 +28,8 @@ TGATE_NFET       = (5.0, 0.5)
 TGATE_PFET       = (12.0, 0.35)
 
 # ringamp MOSFETs, w and l
-INVERTER_NFET    = (8.0,  1.0)
+INVERTER_NFET    = (8.0,  2.0)          # a finger
+INVERTER_NFET_FINGERS = 2
 INVERTER_PFET    = (8.0,  2.0)          # a finger
 INVERTER_FINGERS = 4
 CLAMP_NFET       = (1.5,  2.0)
@@ -67,7 +68,7 @@ RINGAMP_PFETS = [
     ("pfetlvt", HOLD_PFET,     "out", "xp",  "vdd", 1),
 ]
 RINGAMP_NFETS = [
-    ("nfet",    INVERTER_NFET, "x1",  "in",  "vss", 1),
+    ("nfet",    INVERTER_NFET, "x1",  "in",  "vss", INVERTER_NFET_FINGERS),
     ("nfetlvt", CLAMP_NFET,    "x1",  "x1",  "vss", 1),
     ("nfetlvt", SECOND_NFET,   "xns", "x1",  "vss", 1),
     ("nfetlvt", SLEW_NFET,     "out", "xns", "sn",  1),

@@ -14,9 +14,9 @@
 * Integrator core
 * ----------------------------------------------------------------------------
 
-* ringamps, one a half
-xampp     sump outp slew slewb vdd vss  ringamp
-xampn     sumn outn slew slewb vdd vss  ringamp
+* ringamps, one a half, input NMOS 16/2 for trip-point matching
+xampp     sump outp slew slewb vdd vss  ringamp wn1=16 ln1=2
+xampn     sumn outn slew slewb vdd vss  ringamp wn1=16 ln1=2
 
 * V1 is read only by C12 during p2, so the slewing pairs rest through p1,
 * the non-overlap gaps and reset. slew = nor(p2b, rst).

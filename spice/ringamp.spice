@@ -2,7 +2,7 @@
 * ringamp.spice  self-biased ring amplifier
 * ============================================================================
 
-.subckt ringamp in out on onb vdd vss
+.subckt ringamp in out on onb vdd vss wn1=8 ln1=1
 
 * Trip-point sigma is 1050 uV at tt. Beside each device is its threshold
 * sigma referred to the input at tt, as benches/ringamp.sp prints it. The
@@ -12,8 +12,9 @@
 * Input inverter
 * ----------------------------------------------------------------------------
 
-* 8 um2 standard NMOS, trip-point matching, 692 uV
-xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58
+* Standard NMOS at W/L 8, trip-point matching. int1, which sets the offset,
+* takes 16/2 (346 uV); int2 keeps 8/1 (692 uV) for its smaller input load.
+xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w={wn1} l={ln1} ad={0.29*wn1} as={0.29*wn1} pd={2*wn1+0.58} ps={2*wn1+0.58}
 
 * 64 um2 because the LVT slope is 10.9 mV um, LVT keeps ss_cold in strong
 * inversion, 569 uV
