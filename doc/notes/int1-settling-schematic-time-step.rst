@@ -17,3 +17,7 @@ differs only by the wiring capacitance on every net, so a node left with
 almost no capacitance in the schematic (sn, sp, slewm or the slew logic's
 outputs) is the first suspect. The block benches that would show it were
 not run here.
+
+After the x1 clamp was widened and int1's input NMOS became 16/2, the same
+command ran through and read 18.8 ns. The stop has not come back, and its
+cause is still not known.
