@@ -58,6 +58,8 @@ xdut      vinp vinn v2p v2n v1p v1n vcm vtop
 xnext     v1p v1n v2outp v2outn vcm vtop
 +         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0  int2
 
+.include spice/ringamp.spice
+.include spice/tgate.spice
 .include spice/clkgen.spice
 .include spice/refgen.spice
 .include spice/integrator.spice
