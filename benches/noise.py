@@ -171,19 +171,22 @@ def networks(cells, loads):
                      feedback=cells["ca"] + cells["own1"],
                      inputs=cells["cin"] + cells["cfb"] + cells["cross1"],
                      load=cells["c12"] + extra),
-        "int2": dict(wires, feedback=cells["cb"] + cells["own2"],
+        "int2": dict(wires, amp_params=loads.get("int2_ringamp", ""),
+                     feedback=cells["cb"] + cells["own2"],
                      inputs=cells["c12"] + cells["cross2"],
                      load=cells["cfb"] + extra),
-        "int2_hold": dict(wires, feedback=cells["cb"], inputs=0,
+        "int2_hold": dict(wires, amp_params=loads.get("int2_ringamp", ""),
+                          feedback=cells["cb"], inputs=0,
                           load=loads["adc_cells"] + extra),
     }
 
 
-def int1_ringamp(spice_folder):
-    """The parameters int1 gives its ringamps (its input NMOS), as written."""
-    match = re.search(r"^xampp\s.*\bringamp\b(.*)$", Path(spice_folder, "int1.spice").read_text(), re.MULTILINE)
+def ringamp_parameters(path):
+    """The parameters a netlist gives its ringamp xampp (the input devices),
+    as written."""
+    match = re.search(r"^xampp\s.*\bringamp\b(.*)$", Path(path).read_text(), re.MULTILINE)
     if not match:
-        raise NoiseError("int1.spice: no ringamp instance xampp found")
+        raise NoiseError(f"{path}: no ringamp instance xampp found")
     return match.group(1).strip()
 
 
@@ -257,7 +260,8 @@ def main():
         raise NoiseError("integrator.spice: no unit cell size found")
     unit = (unit.group(1), unit.group(2))
     loads = output_loads(spice_folder, root / "benches" / "harness.inc")
-    loads["int1_ringamp"] = int1_ringamp(spice_folder)
+    loads["int1_ringamp"] = ringamp_parameters(spice_folder / "int1.spice")
+    loads["int2_ringamp"] = ringamp_parameters(spice_folder / "integrator.spice")
 
     noise = {}
     unit_farad = None

@@ -17,9 +17,9 @@
 + ps psb psd psdb pi pib pid pidb rst rstb idle vdd vss
 + int_cells=45 own_cells=1 cross_cells=1
 
-* ringamps, one a half
-xampp     sump outp slew slewb vdd vss  ringamp
-xampn     sumn outn slew slewb vdd vss  ringamp
+* ringamps, one a half, the small input PMOS of int2
+xampp     sump outp slew slewb vdd vss  ringamp wp1=16 lp1=1
+xampn     sumn outn slew slewb vdd vss  ringamp wp1=16 lp1=1
 
 * Slewing pairs off in reset and while idle, where the light unity-feedback
 * and holding loops would ring with them. slew = nor(idle, rst).

@@ -2,7 +2,7 @@
 * ringamp.spice  self-biased ring amplifier
 * ============================================================================
 
-.subckt ringamp in out on onb vdd vss wn1=8 ln1=1
+.subckt ringamp in out on onb vdd vss wn1=8 ln1=1 wp1=32 lp1=2
 
 * Trip-point sigma is 1050 uV at tt. Beside each device is its threshold
 * sigma referred to the input at tt, as benches/ringamp.sp prints it. The
@@ -13,12 +13,13 @@
 * ----------------------------------------------------------------------------
 
 * Standard NMOS at W/L 8, trip-point matching. int1, which sets the offset,
-* takes 16/2 (346 uV); int2 keeps 8/1 (692 uV) for its smaller input load.
+* takes 16/2 (346 uV). int2 keeps 8/1 (692 uV) for its smaller input load.
 xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w={wn1} l={ln1} ad={0.29*wn1} as={0.29*wn1} pd={2*wn1+0.58} ps={2*wn1+0.58}
 
-* 64 um2 because the LVT slope is 10.9 mV um, LVT keeps ss_cold in strong
-* inversion, 569 uV
-xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
+* LVT at W/L 16 keeps ss_cold in strong inversion. int1 takes 32/2 (64 um2,
+* 569 uV) because the LVT slope is 10.9 mV um. int2's offset only moves V1,
+* so its ringamps take 16/1, a quarter of the gate area on the summing node.
+xmp1 x1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp1} l={lp1} ad={0.29*wp1} as={0.29*wp1} pd={2*wp1+0.58} ps={2*wp1+0.58}
 
 * ----------------------------------------------------------------------------
 * x1 clamp

@@ -166,11 +166,12 @@ def test_missing_adc_sampler_fails(tmp_path):
         noise.output_loads(tmp_path, tmp_path / "harness.inc")
 
 
-def test_int1_ringamp_parameters_read_from_netlist():
-    assert noise.int1_ringamp(ROOT / "spice") == "wn1=16 ln1=2"
+def test_ringamp_parameters_read_from_netlists():
+    assert noise.ringamp_parameters(ROOT / "spice" / "int1.spice") == "wn1=16 ln1=2"
+    assert noise.ringamp_parameters(ROOT / "spice" / "integrator.spice") == "wp1=16 lp1=1"
 
 
-def test_missing_int1_ringamp_fails(tmp_path):
+def test_missing_ringamp_instance_fails(tmp_path):
     (tmp_path / "int1.spice").write_text(".subckt int1 a b\n.ends\n")
     with pytest.raises(noise.NoiseError):
-        noise.int1_ringamp(tmp_path)
+        noise.ringamp_parameters(tmp_path / "int1.spice")
