@@ -23,7 +23,7 @@ figure, ``signoff sim signoff/filter.toml noise --corner CORNER
    not the flicker corner sets the term.
 4. The slewing NMOS narrowed from 2 um to 1 um, which lowers the output
    stage's rest gm: 277.8 uVrms at ff_hot, 234.5 uVrms at tt and
-   203.9 uVrms at ss_hot (see ringamp-slewing-noise).
+   203.9 uVrms at ss_hot (see "Slewing pair raising the sampled noise").
 
 The remaining lever is the output stage's rest gm at the instants when C12
 and the ADC sample, for example turning the slewing pair off some

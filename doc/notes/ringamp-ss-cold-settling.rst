@@ -14,6 +14,6 @@ under 30 ns, and a 0.7 um output length brings int1 to 24 ns and int2 to
 55 mV to 78 mV at ss_cold, in scratch sweeps of the block bench's networks
 that are not kept in the repository.
 
-The gated slewing pair (see ringamp-slewing-pair-ringing) took its place.
+The gated slewing pair (see "Slewing pair ringing in the light loops") took its place.
 The whole-filter settling bench reads int1 and int2 under 40 ns at ss_cold
 since then, with the figures in the design review table.

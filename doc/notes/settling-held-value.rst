@@ -30,5 +30,5 @@ its settled value when the ADC holds, still rising at 0.32 mV/ns, and
 enters the 1 mV band 43.3 ns after p2 rises. The run takes 31 s of CPU,
 against 52 s for the old one.
 
-The ringamp's gated slewing pair (see ringamp-slewing-pair-ringing) later
+The ringamp's gated slewing pair (see "Slewing pair ringing in the light loops") later
 brought int2 back under the row at every corner.
