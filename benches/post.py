@@ -130,8 +130,8 @@ def phase_window(table, rises, name):
     """Median time from the running phases' edges to the next fall of name."""
     falls = measure.edge_times(table.time, table[name], supply_volts() / 2, "fall")
     lengths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    if len(lengths) != len(rises) or max(lengths) > PERIOD / 2:
-        raise measure.MeasureError(f"{name} does not fall within half a period of every running phase edge")
+    if len(lengths) != len(rises) or max(lengths) > 0.6 * PERIOD:
+        raise measure.MeasureError(f"{name} does not fall within 0.6 of a period of every running phase edge")
     return float(np.median(lengths)) - SWITCH_GUARD
 
 

@@ -63,13 +63,18 @@ What is not met or not built yet is listed in `signoff/pending`, with its reason
 
 ## 2 Use
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which is not a sign-off.
+The project needs ngspice 45, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and the klayout module, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which is not a sign-off.
+
+The commands are listed in the table below.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for co-simulation and runs the function bench at tt, printing its figures |
-| `make test` | the CI tests: capacitor rounding, `signoff run signoff/filter.toml`, the pending list and the unit tests of the measurement code |
-| `make ringamp`, `make tgate`, `make clkgen`, `make refgen` | a block bench at tt, ss_cold and ff_hot |
+| `make test` | the CI tests: capacitor rounding, int1's layout, `signoff run` on signoff/int1.toml and signoff/filter.toml, the pending list and the unit tests of the measurement code |
+| `make layout` | draws int1 into build/gds/int1.gds and redraws doc/int1_layout.png |
+| `make ringamp`, `make tgate`, `make clkgen`, `make refgen` | a block bench at the four locked corners (the ringamp bench stalls at ss_cold, as its design note says) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml), outside CI |
+| `make offset100` | the offset bench over 100 mismatch samples at tt, outside CI |
 | `make sequencer`, `make sequencer_sim` | the co-simulated sequencer at ss_cold, and its self-checking RTL bench |
 | `make capacitors` | the capacitor units and the response that H(z) gives them |
 
@@ -77,13 +82,16 @@ The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, th
 
 ## 3 Files
 
+The folders hold the files below.
+
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block: ringamp, tgate, integrator (with its sampled branch), int1, int2, clkgen, refgen, sequencer (co-simulation wrapper), filter |
-| layout/ | the klayout.db script that draws int1 (`make layout`) |
+| spice/ | one subcircuit a block: ringamp, tgate, integrator (int2's core with its sampled branch), int1 (flat, drawn), int2, clkgen, refgen, sequencer (co-simulation wrapper), filter |
+| layout/ | the klayout.db script that draws int1 |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | benches/ | ngspice decks, the shared harness, the noise estimate and the measurement code |
-| model/ | the design script for the capacitor units |
-| signoff/ | the sign-off configurations (filter.toml, and int1.toml for the drawn int1), the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review table, int1's layout (int1_layout.rst) and design failure notes |
+| model/ | the loop's charge equations and the design script for the capacitor units |
+| signoff/ | the sign-off configurations (filter.toml, int1.toml for the drawn int1), the locked limits and the pending list |
+| sweeps/ | the crossings configuration, run outside CI |
+| tests/ | tests of the measurement code and the design scripts, and the planted faults (tests/faults) |
+| doc/ | design review table, int1's layout, the crossings table and design failure notes |
