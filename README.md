@@ -14,52 +14,59 @@ This IP is a second-order switched-capacitor Butterworth low-pass filter on SKY1
 
 ## 1 Results
 
-The figures below come from the schematic with estimated wire loads (no block is drawn yet). Each was made on 2026-12-20 by `signoff sim signoff/filter.toml BENCH --corner CORNER`, one bench at one corner, on the sources of this commit; `make test` runs the same benches in `signoff run`. The rows output_sign_dc, output_sign_ac and sample_lead are the project's own, from the design review; the others are the specification's.
+int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. Each figure below was made on 2026-12-21 by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the circuit of commit 96303f4 (the commits after it change only a measurement guard and documents). `make test` runs the same benches in `signoff run`. The rows thd_transistors, output_sign_dc, output_sign_ac and sample_lead are the project's own, and the others are the specification's.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|---|
-| gain_200k | gain at 200 kHz, dB | -3.5 to -2.5 | -2.88 | -2.96 | -2.86 | schematic, response |
-| atten_2m | attenuation at 2 MHz, dB | 36 min | 38.88 | 38.97 | 38.86 | schematic, response |
-| function_tt, function | gain at 20 kHz, 1.2 Vpp, dB | -0.5 to 0.5 | 0.104 | -0.004 | 0.129 | schematic, function |
-| supply | supply current, mA | 1.5 max at tt | 0.711 | 0.256 | 1.336 | schematic, function |
-| settling_int1 | int1 settling to 1 mV, ns | 40 max | 15.5 | 29.0 | 16.6 | schematic, settling |
-| settling_int2 | int2 settling to 1 mV, ns | 40 max | 21.5 | 37.2 | 20.8 | schematic, settling |
-| noise | input-referred noise at 125 C, uVrms (estimate) | 300 max | 260.6 | 274.9 | 248.2 | schematic, noise |
-| offset | output offset sigma, 24 samples, mV | 5 max at tt | 4.68 | | | schematic, offset |
-| stability_int1p, _int1n | worst ripple after slewing, mV | 1 max | 0.029 | 0.018 | 0.174 | schematic, stability |
-| stability_int2p, _int2n | worst ripple after slewing, mV | 1 max | 0.029 | 0.017 | 0.196 | schematic, stability |
-| startup | settled after the supply ramp, us | 20 max | 7.75 | 7.75 | 7.75 | schematic, startup |
-| sequencer_bench, sequencer_reset | failed checks, unknown outputs | 0 max | 0, 0 | | | RTL, sequencer_sim |
-| output_sign_dc | DC output for +300 mV in, mV | 280 to 320 | 303.8 | 300.9 | 304.5 | schematic, startup |
-| output_sign_ac | output polarity at 20 kHz | +1 | 1 | 1 | 1 | schematic, function |
-| sample_lead | sample falling ahead of p2, ns | 2 min | 4.29 | 6.14 | 3.46 | schematic, clkgen |
-| noise_stretch | as noise, uVrms | 200 max (stretch) | 260.6 | 274.9 | 248.2 | missed |
-| thd, thd_stretch, model_agreement | on the model | | | | | not built |
-| sequencer_route and slacks | OpenROAD flow | | | | | not built |
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | From |
+|---|---|---|---|---|---|---|---|---|
+| gain_200k | gain at 200 kHz, dB | -3.5 to -2.5 | -2.91 | -2.98 | -2.94 | -2.93 | 0.41 dB | extracted int1, response |
+| atten_2m | attenuation at 2 MHz, dB | 36 min | 38.85 | 38.90 | 38.88 | 38.87 | 2.85 dB | extracted int1, response |
+| function_tt, function | gain at 20 kHz, 1.2 Vpp, dB | -0.5 to 0.5 | 0.094 | 0.044 | 0.060 | 0.088 | 0.41 dB | extracted int1, function |
+| supply | supply current, mA | 1.5 max at tt | 0.728 | (0.272) | (0.508) | (1.334) | 0.77 mA | extracted int1, function |
+| thd_transistors | THD at 20 kHz, 1.2 Vpp, dBc | -60 max | -72.5 | -63.5 | -69.3 | -71.2 | 3.5 dB | extracted int1, function |
+| settling_int1 | int1 settling to 1 mV, ns | 40 max | 25.8 | 30.1 | 34.0 | 20.5 | 6.0 ns | extracted int1, settling |
+| settling_int2 | int2 settling to 1 mV, ns | 40 max | 22.7 | 36.4 | 34.0 | 19.4 | 3.6 ns | extracted int1, settling |
+| settling (int1.toml) | int1 alone settling to 1 mV, ns | 40 max | 26.3 | 32.4 | 36.4 | 19.2 | 3.6 ns | extracted int1, int1_settling |
+| noise | input-referred noise at 125 C, uVrms (estimate) | 300 max | 198.8 | 175.4 | 175.4 | 230.1 | 70 uVrms | schematic ringamps, noise |
+| noise_stretch | as noise | 200 max (stretch) | 198.8 | 175.4 | 175.4 | 230.1 | missed at ff_hot | schematic ringamps, noise |
+| offset | output offset sigma, 24 samples, mV | 5 max at tt | 3.86 | | | | 1.14 mV | extracted int1, offset |
+| stability_int1p, _int1n | worst ripple after slewing, mV | 1 max | 0.018 | 0.011 | 0.132 | 0.170 | 0.83 mV | extracted int1, stability |
+| stability_int2p, _int2n | worst ripple after slewing, mV | 1 max | 0.011 | 0.006 | 0.150 | 0.198 | 0.80 mV | extracted int1, stability |
+| startup | settled after the supply ramp, us | 20 max | 7.75 | 7.75 | 7.75 | 7.75 | 12.2 us | extracted int1, startup |
+| output_sign_dc | DC output for +300 mV in, mV | 280 to 320 | 300.1 | 299.0 | 299.6 | 297.2 | 17.2 mV | extracted int1, startup |
+| output_sign_ac | output polarity at 20 kHz | +1 | 1 | 1 | 1 | 1 | | extracted int1, function |
+| sample_lead | sample falling ahead of p2, ns | 2 min | 4.29 | 6.14 | 6.46 | 3.46 | 1.46 ns | schematic, clkgen |
+| sequencer_bench, sequencer_reset | failed checks, unknown outputs | 0 max | 0, 0 | | | | | RTL, `make sequencer_sim` |
+| thd, thd_stretch, model_agreement | on the model | | | | | | | not built |
+| sequencer_route and slacks | OpenROAD flow | | | | | | | not built |
 
-The benches also print figures that are not rows, as shown below.
+The noise figure is an estimate: 2kT/C of every switched capacitor plus each ringamp's .noise at its settled operating point, in the network of its own sampling instant, carried to the output through the loop's charge equations. Its terms at tt are 70.1 uVrms (kT/C of int1), 98.0 uVrms (kT/C of int2), 70.5 uVrms (int1's ringamps), 63.1 uVrms (int2's ringamps sampled by Cfb) and 126.6 uVrms (int2 holding, sampled by the ADC). The benches also print the figures below, which are not rows.
 
-| Figure | tt | ss_cold | ff_hot | Bench |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|
+| phase at 20 kHz, degrees | -8.50 | -8.49 | -8.51 | -8.53 | function |
+| int2 error when the ADC holds, mV | 0.0004 | -0.091 | 0.095 | -0.013 | settling |
+| int1 error at the phase end, alone, mV | 0.012 | 0.247 | -0.161 | -0.057 | int1_settling |
+| en to ready, clock cycles | 115 | 115 | 115 | 115 | startup |
+| supply current in reset, mA | 0.71 | 0.25 | 0.49 | 1.31 | startup |
+| output common mode from vdd/2, mV | 59 | 9 | 49 | 119 | startup |
+
+The output common mode sits up to 119 mV above vdd/2 at ff_hot. No row bounds it, and it is listed in signoff/pending for the next review.
+
+The ringamp block bench (`signoff sim signoff/filter.toml ringamp --corner CORNER`) gave the design figures below, which are targets of the plan, not rows. It does not finish at ss_cold (see the design note "Ringamp block bench stalls at ss_cold").
+
+| Figure | Target | tt | ss_hot | ff_hot |
 |---|---|---|---|---|
-| THD at 20 kHz, 1.2 Vpp, transistors, dBc | -70.7 | -51.6 | -88.2 | function |
-| phase at 20 kHz, degrees | -8.48 | -8.48 | -8.49 | function |
-| en to ready, clock cycles | 115 | 115 | 115 | startup |
-| supply current in reset, mA | 0.70 | 0.24 | 1.34 | startup |
+| gain at mid-swing, -0.35 V and +0.35 V, dB | 60 min | 66.1, 65.6, 62.5 | 62.5, 61.8, 57.2 | 57.8, 57.5, 53.1 |
+| residual from above and below, uV | 100 max | -0.07, 0.004 | -16.8, -0.02 | -0.05, -0.05 |
+| int2 hold, recovery from the ADC kick, ns | 30 max | 22.6 | 39.3 | 15.8 |
+| int2 hold, error 38 ns after the kick (rising, falling), mV | | -0.010, 0.005 | -0.298, 1.290 | -0.032, -0.032 |
+| ringing in hold, reset and int2 hold, mV | 1 max | 0.00002, 0.00002, 0.00002 | 0.012, 0.0001, 0.051 | 0.015, 0.0008, 0.068 |
+| trip-point sigma of int1's ringamp, uV | 1000 max | 848 | 834 | 927 |
+| supply current of one ringamp, uA | 220 at tt | 134 | 91 | 249 |
 
-The block benches gave the figures below (`make ringamp`, `make tgate`, `make refgen`), which are design targets of the plan, not rows.
+The gain falls under the 60 dB target at +0.35 V at ss_hot and ff_hot, and int2's recovery from the ADC kick takes 39 ns at ss_hot in the block bench with its 4.0 pF budget load. THD on transistors, the figure these targets serve, still meets its row at every corner.
 
-| Figure | Target | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ringamp gain at mid-swing and at +-0.35 V, dB | 60 min | 73.4 to 75.2 | 71.5 to 72.6 | 64.3 to 68.0 |
-| ringamp residual from above and below, uV | 100 max | 0.002, 0.0002 | 2.6, -152 | -0.065, -0.064 |
-| ringamp settling in int1 and int2 networks, ns | 30 max | 18.0, 26.2 | 37.9, 55.0 | 17.6, 26.6 |
-| ringamp supply current, uA | 220 at tt | 138.7 | 42.2 | 262.4 |
-| tgate worst on-resistance, 0.3 V to 1.5 V, Ohm | about 2000 at ss_cold | 681 at 1.005 V | 1892 at 0.855 V | 561 at 0.47 V |
-| refgen supply current, uA | 40 at tt | 106 | 30 | 209 |
-
-The ringamp block bench loads int2 with the full 4.0 pF budget, so its int2 settling is slower than the filter's own. The refgen replica is an exact copy of the ringamp's input stage and draws its full trip-point current, which is over its budget but keeps the whole filter at 0.71 mA at tt.
-
-What is not met or not built yet is listed in `signoff/pending`, with its reason. Among the design targets below the rows, the ringamp at ss_cold leaves a 152 uV residual when approached from below (target 0.1 mV) and int2 settles in 37.2 ns (budget 30 ns). THD on transistors at ss_cold is also far above the other corners, and its cause has not been traced yet.
+What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## 2 Use
 
