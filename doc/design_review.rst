@@ -128,18 +128,103 @@ The second review found the following faults in the plan.
      - medium
      - signoff/int1.toml of kind analog with the layout script, DRC, LVS and
        extracted settling.
-     - Not built yet: int1's layout and its configuration are listed in
-       signoff/pending.
+     - Fixed. signoff/int1.toml (kind analog) runs DRC with KLayout's deck
+       and Magic's rules, LVS, capacitance-only extraction and the
+       int1_settling bench at the four locked corners on the extracted int1.
 
-4 Runs
+4 Review of the first cut
+=========================
+
+The first cut was reviewed as built. The findings below were closed by the
+runs named in section 5, on the extracted int1 where the figure says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R12
+     - The settling figure took the output's value at the window's end as
+       its final value, so a slowly moving output could not fail; int2
+       after p2 at ss_cold read 37.2 ns while 2.4 mV short when the ADC
+       held.
+     - high
+     - Each judged edge is followed by a stopped clock, and the output is
+       judged against the value it settles to then; an output outside
+       1 mV at its window's end reads over the row's limit.
+     - settling bench and its unit tests (an exponential 2 mV short at the
+       window's end reads over 40 ns). Settling bench, int1 / int2 in ns:
+       25.8 / 22.7 ns at tt, 30.1 / 36.4 ns at ss_cold,
+       34.0 / 34.0 ns at ss_hot, 20.5 / 19.4 ns at ff_hot, int1
+       extracted.
+   * - R13
+     - THD at ss_cold -51.6 dBc: int2 did not recover from the ADC
+       sampler's kick before the ADC held, through a weak output PMOS.
+     - high
+     - A gated slewing pair beside the weak holding pair in every ringamp,
+       off in reset and while int1 holds; the x1 clamp widened against the
+       second-stage wiring; int2's input PMOS cut to 16/1. Transistor THD
+       is the project row thd_transistors.
+     - function bench, thd_20k_dbc: -72.5 dBc at tt, -63.5 at
+       ss_cold, -69.3 at ss_hot, -71.2 at ff_hot. Ringamp
+       bench, int2 hold after the ADC kick: 22.6 ns, 39.3 ns and 15.8 ns at tt, ss_hot and
+       ff_hot.
+   * - R14
+     - Settling at the crossings: int1 47 ns at ss, 1.62 V, 125 C and at
+       fs, 1.62 V, -40 C.
+     - high
+     - ss_hot added to the locked corners; the ringamp fix of R13.
+     - every row at ss_hot (section 5); the crossings table (Crossings of the ranges, section 2): every settling row met at the six crossings, worst 32.8 ns and 35.8 ns at sf_cold.
+   * - R15
+     - Offset: the x1 clamp and the second stage carried nearly half of the
+       trip-point variance; 4.68 mV measured.
+     - medium
+     - Clamp and second stage enlarged at the same W/L, int1's input NMOS
+       16/2; trip-point sigma budgeted device by device in ringamp.spice.
+     - offset bench, 24 samples at tt: 3.86 mV. 100 samples
+       (make offset100): OFFSET100.
+   * - R16
+     - The noise estimate's loads were not those of the sampling instants,
+       and Cd was counted twice.
+     - low
+     - Each ringamp term taken in the network of its own sampling instant
+       (int1 into C12's branch, int2 integrating into Cfb, int2 holding
+       with the ADC's 2 pF), Cd once, and every term printed.
+     - noise bench: 198.8 uVrms at tt, 175.4 at ss_cold and
+       ss_hot, 230.1 at ff_hot; the 200 uVrms stretch goal is
+       met at tt, ss_cold and ss_hot and missed at ff_hot.
+   * - R17
+     - MIM instances carried mult=, which cap_mim_m3_1 does not take.
+     - low
+     - mult dropped; only m multiplies.
+     - LVS of int1 (signoff/int1.toml): match.
+   * - R18
+     - The loop's charge equations were written twice.
+     - low
+     - model/loop.py holds them; the capacitor script and the noise
+       estimate import it.
+     - tests/test_design_scripts.py: DC gain +1 and H(z) at 200 kHz from
+       the stepped equations.
+
+5 Runs
 ======
 
-The results above were made on 2026-12-20 by the commands below, on the
-schematic with estimated wire loads. The filter benches ran one bench at one
-corner with ``signoff sim signoff/filter.toml BENCH --corner CORNER``
+The results of sections 2 and 3 were made on 2026-12-20 on the first cut,
+on the schematic with estimated wire loads. The filter benches ran one bench
+at one corner with ``signoff sim signoff/filter.toml BENCH --corner CORNER``
 (response, function, settling, noise, stability and startup at tt, ss_cold
 and ff_hot, offset at tt with its 24 samples). The block benches ran with
 ``make ringamp``, ``make tgate`` and ``make refgen``, each at the three
 corners, and the clkgen bench with ``signoff sim signoff/filter.toml clkgen
---corner CORNER``. The crossings (slow and hot, fast and cold, fast and hot
-at 1.62 V, sf and fs) have not been run.
+--corner CORNER``. Those figures describe the first cut and were not
+repeated on the present circuit, whose figures are in the README's results.
+
+The results of section 4 were made on 2026-12-21 on the circuit of commit
+96303f4, with int1 extracted, by the same commands at tt, ss_cold, ss_hot
+and ff_hot, and by ``signoff sim signoff/int1.toml int1_settling --corner
+CORNER``. The crossings were run with ``signoff sim sweeps/crossings.toml
+BENCH --corner CROSSING`` (the crossings table).
