@@ -186,7 +186,8 @@ runs named in section 5, on the extracted int1 where the figure says so.
      - Clamp and second stage enlarged at the same W/L, int1's input NMOS
        16/2; trip-point sigma budgeted device by device in ringamp.spice.
      - offset bench, 24 samples at tt: 3.86 mV. 100 samples
-       (make offset100): OFFSET100.
+       (make offset100): sigma 4.04 mV, 95 % interval 3.55 mV to 4.70 mV,
+       mean -2.85 mV; the 3.5 mV design target is not met.
    * - R16
      - The noise estimate's loads were not those of the sampling instants,
        and Cd was counted twice.

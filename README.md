@@ -29,6 +29,7 @@ int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, a
 | noise | input-referred noise at 125 C, uVrms (estimate) | 300 max | 198.8 | 175.4 | 175.4 | 230.1 | 70 uVrms | schematic ringamps, noise |
 | noise_stretch | as noise | 200 max (stretch) | 198.8 | 175.4 | 175.4 | 230.1 | missed at ff_hot | schematic ringamps, noise |
 | offset | output offset sigma, 24 samples, mV | 5 max at tt | 3.86 | | | | 1.14 mV | extracted int1, offset |
+| (offset, 100 samples) | sigma and its 95 % interval, mean, mV | | 4.04 (3.55 to 4.70), mean -2.85 | | | | | extracted int1, `make offset100` |
 | stability_int1p, _int1n | worst ripple after slewing, mV | 1 max | 0.018 | 0.011 | 0.132 | 0.170 | 0.83 mV | extracted int1, stability |
 | stability_int2p, _int2n | worst ripple after slewing, mV | 1 max | 0.011 | 0.006 | 0.150 | 0.198 | 0.80 mV | extracted int1, stability |
 | startup | settled after the supply ramp, us | 20 max | 7.75 | 7.75 | 7.75 | 7.75 | 12.2 us | extracted int1, startup |
