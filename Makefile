@@ -61,6 +61,11 @@ sequencer: build
 sequencer_sim: build/sequencer_tb.vvp
 	vvp -n $<
 
+# the sequencer through the stock OpenROAD flow, the sign-off's sequencer_flow
+.PHONY: sequencer_flow
+sequencer_flow:
+	flow/sequencer_flow.sh
+
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
