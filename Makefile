@@ -30,6 +30,34 @@ build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+
+.PHONY: model_check
+
+MODEL_SOURCES := rtl/sequencer.sv model/filter_model.sv
+
+build/model/filter_model_tb.vvp: $(MODEL_SOURCES) tb/filter_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+build/model/filter_model_run.vvp: $(MODEL_SOURCES) tb/filter_model_run.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+# also writes the finite-gain parameter files beside it
+build/model/reference.txt: model/reference.py model/loop.py tests/cases/model_ideal.params
+	$(PYTHON) model/reference.py tests/cases/model_ideal.params build/model
+
+# Passes only on the bench's own "failures = 0" line, so a crash or a
+# missing file fails too.
+model_check: build/model/filter_model_tb.vvp build/model/filter_model_run.vvp build/model/reference.txt
+	vvp -n build/model/filter_model_tb.vvp > build/model/check.log; \
+	status=$$?; \
+	cat build/model/check.log; \
+	test $$status -eq 0 && grep -qx 'failures = 0' build/model/check.log
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -86,7 +114,7 @@ offset100: build layout
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build layout capacitors signoff pending unit
+test: build layout capacitors model_check signoff pending unit
 
 # both configurations run even when the first fails
 signoff: build layout
