@@ -78,15 +78,38 @@ The commands are listed in the table below.
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for co-simulation and runs the function bench at tt, printing its figures |
-| `make test` | the CI tests: capacitor rounding, int1's layout, `signoff run` on signoff/int1.toml and signoff/filter.toml, the pending list and the unit tests of the measurement code |
+| `make test` | the CI tests: capacitor rounding, int1's layout, the model's self-check, `signoff run` on signoff/int1.toml and signoff/filter.toml, the pending list and the unit tests |
 | `make layout` | draws int1 into build/gds/int1.gds and redraws doc/int1_layout.png |
 | `make ringamp`, `make tgate`, `make clkgen`, `make refgen` | a block bench at the four locked corners (the ringamp bench stalls at ss_cold, as its design note says) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml), outside CI |
 | `make offset100` | the offset bench over 100 mismatch samples at tt, outside CI |
 | `make sequencer`, `make sequencer_sim` | the co-simulated sequencer at ss_cold, and its self-checking RTL bench |
 | `make capacitors` | the capacitor units and the response that H(z) gives them |
+| `make model_check` | the real-number model's self-check: gains against H(z), gain changes with finite ringamp gain, and the DC sign |
 
 `CORNER=ss_cold make` runs the function bench at another corner.
+
+The real-number model (model/filter_model.sv) has the filter's own ports and contains the sequencer RTL. It steps both integrators' charge equations once a phase, and reads its parameters from the file given by `+params=FILE`. Without a file its ringamps have infinite gain and it has no noise. tests/cases/model_ideal.params holds the rounded capacitor units. The file holds one `name value` pair a line in SI units, and the names are listed in the table below. An unknown name or a missing table entry stops the simulation.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| vdd | V | supply, whose half is the output common mode |
+| temperature_k | K | temperature of the 2kT/C noise |
+| unit_farad | F | one MIM unit cell |
+| noise_seed | | seed of the noise charges, 0 for no noise |
+| cells_cin, cells_cfb, cells_ca, cells_cm1, cells_c12, cells_cb, cells_cd, cells_cm2 | | cells of each capacitor in one half |
+| kick1, kick2 | | fraction of the output that moves toward common mode as an integrating phase starts |
+| gain1_count, gain1_out_K, gain1_K | , V, V/V | ringamp gain of int1 against its output (gain2 for int2) |
+| residual1_count, residual1_out_K, residual1_rise_K, residual1_fall_K | , V, V, V | summing-node residual at the phase end, rising and falling (residual2 for int2) |
+| hold_count, hold_out_K, hold_error_K | , V, V | int2's output error when the ADC holds |
+
+The tone driver writes one line for every ADC sample after ready and the skipped ones, holding the time in ns, vinp, vinn, voutp and voutn. A record of 16384 samples takes under two seconds on the ideal model.
+
+```
+make build/model/filter_model_run.vvp
+vvp -n build/model/filter_model_run.vvp +params=tests/cases/model_ideal.params \
+    +frequency=20000 +amplitude=0.6 +skip=100 +samples=16384 +out=build/model/tone.txt
+```
 
 ## 3 Files
 
@@ -96,10 +119,10 @@ The folders hold the files below.
 |---|---|
 | spice/ | one subcircuit a block: ringamp, tgate, integrator (int2's core with its sampled branch), int1 (flat, drawn), int2, clkgen, refgen, sequencer (co-simulation wrapper), filter |
 | layout/ | the klayout.db script that draws int1 |
-| rtl/, tb/ | the sequencer and its self-checking testbench |
+| rtl/, tb/ | the sequencer and its self-checking testbench, and the model's self-checking testbench and tone driver |
 | benches/ | ngspice decks, the shared harness, the noise estimate and the measurement code |
-| model/ | the loop's charge equations and the design script for the capacitor units |
+| model/ | the loop's charge equations, the design script for the capacitor units, the real-number model and the generator of its self-check's reference |
 | signoff/ | the sign-off configurations (filter.toml, int1.toml for the drawn int1), the locked limits and the pending list |
 | sweeps/ | the crossings configuration, run outside CI |
-| tests/ | tests of the measurement code and the design scripts, and the planted faults (tests/faults) |
+| tests/ | tests of the measurement code, the design scripts and the model, the planted faults (tests/faults), and the model's parameter file and planted faults (tests/cases) |
 | doc/ | design review table, int1's layout, the crossings table and design failure notes |
