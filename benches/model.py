@@ -35,8 +35,8 @@ TRANSISTOR_SAMPLES = 40
 SKIP_SAMPLES = 200
 
 LEVEL_STEP = 0.06
-LEVELS = [round(-0.30 + LEVEL_STEP * index, 3) for index in range(11)]
-STATIC_SPAN = 0.45
+LEVELS = [round(-0.48 + LEVEL_STEP * index, 3) for index in range(17)]
+STATIC_SPAN = 0.55
 PHASE_END = 46e-9                     # integrating phase, top plate open
 ADC_HOLD = 40e-9                      # ADC switch closed until sample falls
 ADC_SETTLE = 1e-9                     # held value read after the switch opens
@@ -104,6 +104,7 @@ vshift1   out1 in1 0
 xamp1     in1 out1 on off vdd 0  ringamp {amp1}
 vshift2   out2 in2 0
 xamp2     in2 out2 on off vdd 0  ringamp {amp2}
+xref      vcm_ref vtop vdd 0  refgen
 xunit     unit_top unit_bottom  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 vunit     unit_bottom 0 0
 runit     unit_top 0 1g
@@ -118,8 +119,12 @@ let trip1 = v(in1)
 let trip2 = v(in2)
 let unit_farad = @c.xunit.c1[capacitance]
 echo "unit_farad = $&unit_farad"
+let vtop = v(vtop)
+let vcm_ref = v(vcm_ref)
 echo "trip1 = $&trip1"
 echo "trip2 = $&trip2"
+echo "vtop = $&vtop"
+echo "vcm_ref = $&vcm_ref"
 set trip1 = "$&trip1"
 set trip2 = "$&trip2"
 
@@ -160,18 +165,19 @@ def static_transfer(folder, header, netlist, amps, unit, vdd):
         output, summing = data[:, 1], data[:, 2]
         order = np.argsort(output)
         output, summing = output[order], summing[order]
-        if np.any(np.diff(output) <= 0) or output[0] > -0.4 or output[-1] < 0.4:
-            raise ModelError(f"static{net}.txt: the output does not sweep monotonically over 0.4 V")
+        if np.any(np.diff(output) <= 0) or output[0] > -0.5 or output[-1] < 0.5:
+            raise ModelError(f"static{net}.txt: the output does not sweep monotonically over 0.5 V")
         curves.append((output, summing, printed(log, f"reference{net}")))
     trips = [printed(log, "trip1"), printed(log, "trip2")]
-    return curves, trips, printed(log, "unit_farad")
+    references = {"vtop": printed(log, "vtop"), "vcm": printed(log, "vcm_ref")}
+    return curves, trips, references, printed(log, "unit_farad")
 
 
-def gain_table(curve, points=19):
+def gain_table(curve, points=21):
     """Secant gain -V/x(V) over the output, the slope at mid-swing."""
     output, summing, _ = curve
     table = []
-    for level in np.linspace(-0.45 + 0.05, 0.45 - 0.05, points - 2):
+    for level in np.linspace(-0.5, 0.5, points):
         if abs(level) < 1e-9:
             low = np.interp(-0.02, output, summing)
             high = np.interp(0.02, output, summing)
@@ -505,7 +511,7 @@ def kick_fractions(cells, loads):
     return kick1, kick2
 
 
-def write_parameters(path, vdd, kelvin, unit_farad, cells, kicks, gains, residuals, hold):
+def write_parameters(path, vdd, kelvin, unit_farad, cells, kicks, tops, reference, gains, residuals, hold):
     lines = ["# model parameters, written by benches/model.py from this corner's block benches",
              f"vdd              {vdd:.6g}",
              f"temperature_k    {kelvin:.6g}",
@@ -517,7 +523,9 @@ def write_parameters(path, vdd, kelvin, unit_farad, cells, kicks, gains, residua
               "cd": cells["cd"], "cm2": cells["own2"] - cells["cd"] + cells["cross2"]}
     for name, value in counts.items():
         lines.append(f"cells_{name:10s} {value}")
-    lines += [f"kick1            {kicks[0]:.6f}", f"kick2            {kicks[1]:.6f}"]
+    lines += [f"kick1            {kicks[0]:.6f}", f"kick2            {kicks[1]:.6f}",
+              f"top1             {tops[0]:.6e}", f"top2             {tops[1]:.6e}",
+              f"reference        {reference:.6e}"]
     for net, table in ((1, gains[0]), (2, gains[1])):
         lines.append(f"gain{net}_count      {len(table)}")
         for index, (level, gain) in enumerate(table):
@@ -588,13 +596,15 @@ def main():
     unit = (unit.group(1), unit.group(2))
 
     # block benches
-    curves, trips, unit_farad = static_transfer(folder, header, netlist, amps, unit, vdd)
+    curves, trips, references, unit_farad = static_transfer(folder, header, netlist, amps, unit, vdd)
+    tops = [references["vtop"] - curve[2] for curve in curves]
+    reference = references["vcm"] - vdd / 2
     gains = [gain_table(curve) for curve in curves]
     residuals, hold = walks(folder, header, netlist, amps, unit, cells, loads, curves, trips, vdd)
 
     parameters = folder / "model_params.txt"
     write_parameters(parameters, vdd, kelvin, unit_farad, cells, kick_fractions(cells, loads),
-                     gains, residuals, hold)
+                     tops, reference, gains, residuals, hold)
 
     # model
     binary = compile_model(folder)
@@ -606,6 +616,8 @@ def main():
     # transistors
     transistor_atten = transistor_attenuation(folder, header, netlist)
 
+    print(f"top1_mv = {tops[0] * 1e3:.2f}")
+    print(f"top2_mv = {tops[1] * 1e3:.2f}")
     print(f"gain1_mid_db = {20 * math.log10(dict(gains[0])[0.0]):.2f}")
     print(f"gain2_mid_db = {20 * math.log10(dict(gains[1])[0.0]):.2f}")
     for net in (1, 2):

@@ -41,6 +41,7 @@ module filter_model #(
     real cells_cin = 4,  cells_cfb = 4,  cells_ca = 45, cells_cm1 = 2;
     real cells_c12 = 4,  cells_cb  = 21, cells_cd = 4,  cells_cm2 = 2;
     real kick1     = 0,  kick2     = 0;
+    real top1      = 0,  top2      = 0,  reference = 0;
 
     // Ringamp tables, stored end to end
     localparam int GAIN1 = 0, GAIN2 = 1, RISE1 = 2, FALL1 = 3, RISE2 = 4, FALL2 = 5, HOLD = 6;
@@ -50,6 +51,7 @@ module filter_model #(
 
     real cin, cfb, ca, cm1, c12, cb, cd, cm2, ct1, ct2;
     real sigma1, sigma2, vcm;
+    real top_charge1, top_charge2;
 
     // ------------------------------------------------------------------------
     // State, as deviations from vcm and from the trip point
@@ -150,6 +152,9 @@ module filter_model #(
         cells_cm2     = param("cells_cm2", cells_cm2);
         kick1         = param("kick1", kick1);
         kick2         = param("kick2", kick2);
+        top1          = param("top1", top1);
+        top2          = param("top2", top2);
+        reference     = param("reference", reference);
 
         read_table(GAIN1, "gain1", "");
         read_table(GAIN2, "gain2", "");
@@ -178,6 +183,12 @@ module filter_model #(
         cm2 = cells_cm2 * unit_farad;
         ct1 = ca + cin + cfb + cm1;
         ct2 = cb + c12 + cd + cm2;
+
+        // The top plates sample vtop, not the summing node's settled level,
+        // and the CMFB and Cd rest on the reference's vcm, so each
+        // integrating phase brings this common-mode charge along.
+        top_charge1 = -(cin + cfb + cm1) * top1 + cm1 * reference;
+        top_charge2 = -(c12 + cd + cm2) * top2 + (cd + cm2) * reference;
 
         // 2kT/C a cycle on every switched capacitor
         sigma1 = $sqrt(2 * BOLTZMANN * temperature_k * (cin + cfb + cm1));
@@ -264,8 +275,8 @@ module filter_model #(
             x1p = x1(v1p, start_p);
             x1n = x1(v1n, start_n);
             split(ca, cm1,
-                  ca * q1p + cin * (vinp - vincm) + cfb * (v2n - v2cm_s) + ct1 * x1p + n1p,
-                  ca * q1n + cin * (vinn - vincm) + cfb * (v2p - v2cm_s) + ct1 * x1n + n1n,
+                  ca * q1p + cin * (vinp - vincm) + cfb * (v2n - v2cm_s) + ct1 * x1p + top_charge1 + n1p,
+                  ca * q1n + cin * (vinn - vincm) + cfb * (v2p - v2cm_s) + ct1 * x1n + top_charge1 + n1n,
                   v1p, v1n);
             if (distance(v1p, last_p) < CONVERGED && distance(v1n, last_n) < CONVERGED) break;
         end
@@ -273,7 +284,7 @@ module filter_model #(
         q1n = v1n - x1n;
     endtask
 
-    // Cd was discharged in p2, so it adds no charge of its own
+    // Cd rests between vtop and vcm in p2, so it brings no differential charge
     task automatic integrate2();
         real v1cm_s  = (v1p + v1n) / 2;
         real start_p = v2p_held + kick2 * (0 - v2p_held);
@@ -288,8 +299,8 @@ module filter_model #(
             x2p = x2(v2p, start_p);
             x2n = x2(v2n, start_n);
             split(cb + cd, cm2,
-                  cb * q2p + c12 * (v1p - v1cm_s) + ct2 * x2p + n2p,
-                  cb * q2n + c12 * (v1n - v1cm_s) + ct2 * x2n + n2n,
+                  cb * q2p + c12 * (v1p - v1cm_s) + ct2 * x2p + top_charge2 + n2p,
+                  cb * q2n + c12 * (v1n - v1cm_s) + ct2 * x2n + top_charge2 + n2n,
                   v2p, v2n);
             if (distance(v2p, last_p) < CONVERGED && distance(v2n, last_n) < CONVERGED) break;
         end

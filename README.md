@@ -99,6 +99,8 @@ The real-number model (model/filter_model.sv) has the filter's own ports and con
 | noise_seed | | seed of the noise charges, 0 for no noise |
 | cells_cin, cells_cfb, cells_ca, cells_cm1, cells_c12, cells_cb, cells_cd, cells_cm2 | | cells of each capacitor in one half |
 | kick1, kick2 | | fraction of the output that moves toward common mode as an integrating phase starts |
+| top1, top2 | V | vtop, at which the top plates sample, less the summing-node level of each integrator with its output at vcm |
+| reference | V | the reference's vcm, at which the CMFB holds, less vdd/2 |
 | gain1_count, gain1_out_K, gain1_K | , V, V/V | ringamp gain of int1 against its output (gain2 for int2) |
 | residual1_count, residual1_out_K, residual1_rise_K, residual1_fall_K | , V, V, V | summing-node residual at the phase end, rising and falling (residual2 for int2) |
 | hold_count, hold_out_K, hold_error_K | , V, V | int2's output error when the ADC holds |
