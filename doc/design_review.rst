@@ -63,12 +63,12 @@ The first review found the following faults.
      - A dead-zone residual takes the sign of the output and sets THD.
      - medium
      - Residual under 0.1 mV from both sides.
-     - ``make ringamp``, residual_pos_uv and residual_neg_uv: under 0.1 uV both ways at tt and ff_hot; +2.6 uV and -152 uV at ss_cold, a miss that stays open with the ss_cold settling note.
+     - ``make ringamp``, residual_pos_uv and residual_neg_uv: under 0.1 uV both ways at tt and ff_hot; +2.6 uV and -152 uV at ss_cold on the first cut. The model bench now walks each integrator's network over 0.48 V each side of vcm in 60 mV steps, up and then down, and the model applies each residual with the sign of its approach: the worst residual at the phase end is 3.4 uV for int1 and 0.4 uV for int2 at ss_cold, 4.8 uV at ss_hot, far under the 0.1 mV allowed.
    * - R7
      - The finite-gain table overstated the integrator leak five times.
      - medium
      - Table recomputed from charge conservation.
-     - Model self-check, not built yet (listed in signoff/pending).
+     - ``make model_check``: the model with A = 100, 300 and 1000 against the finite-gain response of the same charge equations, within 0.002 dB at 20 kHz and 200 kHz (A = 300: -0.074 dB and -0.141 dB from infinite gain). The plan's table agrees at 20 kHz (-0.07 dB) but gives -0.11 dB at 200 kHz, because it left Cd off int2's summing node, so the check compares with the recomputed figures.
    * - R8
      - int1 holding in p1 sees a light, fast loop that no bench kicked.
      - medium
@@ -113,7 +113,7 @@ The second review found the following faults in the plan.
      - H(z) = +b z^-1 / (...) in the capacitor script. The function bench
        prints the output phase against the input and a polarity, and the
        startup bench prints the DC output for a +0.3 V input.
-     - Fixed. The project rows output_sign_dc (startup.dc_out_mv from 280 mV to 320 mV) and output_sign_ac (function.polarity of +1) hold it at every corner; the runs above give +300.9 mV to +304.5 mV and +1. The model, not built yet, must pass the same check (its description in signoff/pending).
+     - Fixed. The project rows output_sign_dc (startup.dc_out_mv from 280 mV to 320 mV) and output_sign_ac (function.polarity of +1) hold it at every corner; the runs above give +300.9 mV to +304.5 mV and +1. The model's self-check (``make model_check``) fails unless +0.300 V DC in gives +0.300 V out within 1 %, and reads +0.3000 V; a planted inverted Cin makes exactly that check fail (tests/test_model.py).
    * - D2
      - The ADC may still be sampling when p1 starts int2's next
        integration, and the benches read the output, not the sampler.
@@ -172,7 +172,12 @@ runs named in section 5, on the extracted int1 where the figure says so.
      - function bench, thd_20k_dbc: -72.5 dBc at tt, -63.5 at
        ss_cold, -69.3 at ss_hot, -71.2 at ff_hot. Ringamp
        bench, int2 hold after the ADC kick: 22.6 ns, 39.3 ns and 15.8 ns at tt, ss_hot and
-       ff_hot.
+       ff_hot. The model bench reads int2's error on the ADC's sampler
+       after the kick at 17 levels, and the model's THD is -72.5 dBc at
+       tt, -64.6 at ss_cold, -69.4 at ss_hot and -72.9 at ff_hot, within
+       1.7 dB of the transistors (row thd). The output NMOS of the
+       slewing pair at half width reads -59.8 dBc at ss_cold and -49.6 at
+       ss_hot on the model (fault output_nmos_half_width).
    * - R14
      - Settling at the crossings: int1 47 ns at ss, 1.62 V, 125 C and at
        fs, 1.62 V, -40 C.
@@ -209,7 +214,27 @@ runs named in section 5, on the extracted int1 where the figure says so.
      - model/loop.py holds them; the capacitor script and the noise
        estimate import it.
      - tests/test_design_scripts.py: DC gain +1 and H(z) at 200 kHz from
-       the stepped equations.
+       the stepped equations. ``make model_check``: the ideal model against
+       H(z) from model/loop.py at 20 kHz, 100 kHz, 200 kHz, 500 kHz, 1 MHz
+       and 2 MHz, equal within 0.0001 dB (-2.985 dB at 200 kHz, -38.99 dB
+       at 2 MHz).
+   * - R19
+     - The model's first cut read int2's hold error on the output, not on
+       the ADC's sampler, kept every output at vdd/2 and clamped its
+       tables at 0.3 V. Its THD was -69.7 dBc at ss_cold against -63.5 dBc
+       and -78.5 dBc at ff_hot against -71.2 dBc on transistors. Probed at
+       ff_hot, int1's and int2's outputs sit 148 mV and 114 mV above
+       vdd/2.
+     - medium
+     - Hold error read on the sampler after its switch opens; the
+       common-mode charge that the top plates bring from vtop (top1, top2)
+       and Cd's share of it carried in the charge equations; tables over
+       0.48 V each side of vcm. Design notes "Model hold error read on the
+       output instead of the ADC's sampler" and "Model common mode".
+     - model bench at the four corners: THD within 1.7 dB of the
+       transistors' (above), 2 MHz attenuation within 0.1 dB (row
+       model_agreement: 0.082, 0.097, 0.088 and 0.053 dB at tt, ss_cold,
+       ss_hot and ff_hot).
 
 5 Runs
 ======
@@ -229,3 +254,10 @@ The results of section 4 were made on 2026-12-21 on the circuit of commit
 and ff_hot, and by ``signoff sim signoff/int1.toml int1_settling --corner
 CORNER``. The crossings were run with ``signoff sim sweeps/crossings.toml
 BENCH --corner CROSSING`` (the crossings table).
+
+The model figures in sections 2 to 4 were made on 2026-12-21 with ``signoff
+sim signoff/filter.toml model --corner tt,ss_cold,ss_hot,ff_hot`` on the
+circuit of commit 485bbfc and the model of commit 3ebd018, and the planted
+faults with the same command on a copy with the fault's patch applied. The
+model's self-check is ``make model_check``. The transistor THD beside them
+is the CI run of 485bbfc.

@@ -14,7 +14,7 @@ This IP is a second-order switched-capacitor Butterworth low-pass filter on SKY1
 
 ## 1 Results
 
-int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. Each figure below was made on 2026-12-21 by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the circuit of commit 96303f4 (the commits after it change only a measurement guard and documents). `make test` runs the same benches in `signoff run`. The rows thd_transistors, output_sign_dc, output_sign_ac and sample_lead are the project's own, and the others are the specification's.
+int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. Each figure below was made on 2026-12-21 by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the circuit of commit 96303f4 (the commits after it change only a measurement guard and documents). The model rows were made on 2026-12-21 by `signoff sim signoff/filter.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the model of commit 3ebd018, and the flow rows by `signoff sim signoff/filter.toml sequencer_flow`. `make test` runs the same benches in `signoff run`. The rows thd_transistors, output_sign_dc, output_sign_ac and sample_lead are the project's own, and the others are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
@@ -37,8 +37,12 @@ int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, a
 | output_sign_ac | output polarity at 20 kHz | +1 | 1 | 1 | 1 | 1 | | extracted int1, function |
 | sample_lead | sample falling ahead of p2, ns | 2 min | 4.29 | 6.14 | 6.46 | 3.46 | 1.46 ns | schematic, clkgen |
 | sequencer_bench, sequencer_reset | failed checks, unknown outputs | 0 max | 0, 0 | | | | | RTL, `make sequencer_sim` |
-| thd, thd_stretch, model_agreement | on the model | | | | | | | not built |
-| sequencer_route and slacks | OpenROAD flow | | | | | | | not built |
+| thd | THD at 20 kHz, 1.2 Vpp, dBc | -60 max | -72.5 | -64.6 | -69.4 | -72.9 | 4.6 dB | model, model bench |
+| thd_stretch | as thd | -70 max (stretch) | -72.5 | -64.6 | -69.4 | -72.9 | missed at ss_cold, ss_hot | model, model bench |
+| model_agreement | model against transistors at 2 MHz, dB | 1 max | 0.082 | 0.097 | 0.088 | 0.053 | 0.90 dB | model and extracted int1, model bench |
+| sequencer_route | routing violations | 0 max | 0 | | | | | sky130hd flow, sequencer_flow |
+| sequencer_setup_slow, _hold_slow | slack at the slow corner, 5 % derate, ns | 0 min | 9.332, 0.526 | | | | 0.53 ns | sky130hd flow, sequencer_flow |
+| sequencer_setup_fast, _hold_fast | slack at the fast corner, 5 % derate, ns | 0 min | 9.710, 0.126 | | | | 0.13 ns | sky130hd flow, sequencer_flow |
 
 The noise figure is an estimate: 2kT/C of every switched capacitor plus each ringamp's .noise at its settled operating point, in the network of its own sampling instant, carried to the output through the loop's charge equations. Its terms at tt are 70.1 uVrms (kT/C of int1), 98.0 uVrms (kT/C of int2), 70.5 uVrms (int1's ringamps), 63.1 uVrms (int2's ringamps sampled by Cfb) and 126.6 uVrms (int2 holding, sampled by the ADC). The benches also print the figures below, which are not rows.
 
@@ -51,7 +55,27 @@ The noise figure is an estimate: 2kT/C of every switched capacitor plus each rin
 | supply current in reset, mA | 0.71 | 0.25 | 0.49 | 1.31 | startup |
 | output common mode from vdd/2, mV | 59 | 9 | 49 | 119 | startup |
 
-The output common mode sits up to 119 mV above vdd/2 at ff_hot. No row bounds it, and it is listed in signoff/pending for the next review.
+The model bench takes the model's parameters from block benches at each corner: the ringamps' static transfer, their residual at the phase end after 60 mV steps in both directions over 0.48 V each side of vcm, int2's error on the ADC's sampler after its kick, and vtop against each ringamp's summing-node level. It then runs the model over 16384 samples of a 20.14 kHz tone and compares the model's 2 MHz attenuation with the whole filter's, which it simulates too. The model's THD and the transistors' (function bench, one period of 20 kHz) are listed below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| THD on the model, dBc | -72.5 | -64.6 | -69.4 | -72.9 |
+| THD on transistors, dBc | -72.5 | -63.5 | -69.3 | -71.2 |
+| attenuation at 2 MHz on the model, dB | 38.88 | 39.02 | 38.93 | 38.87 |
+| attenuation at 2 MHz on transistors, same command, dB | 38.80 | 38.93 | 38.84 | 38.82 |
+| vtop less int1's and int2's summing-node level, mV | -11.1, -40.3 | -3.0, -25.2 | -10.3, -35.1 | -30.8, -59.6 |
+
+The planted faults and the checks that catch them are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| sample_without_clock | sample gated by run twice, so it falls after p2 | sample_lead (clkgen bench) |
+| ca_unit_off_bus (int1.toml) | one CA unit cell off its bus in int1's layout | LVS |
+| reset_one_cycle_short | the sequencer releases reset after 15 cycles | sequencer_bench (sequencer_sim) |
+| output_nmos_half_width | the slewing pair's output NMOS at 0.5 um instead of 1 um | thd on the model: -59.8 dBc at ss_cold, -49.6 dBc at ss_hot |
+| output_pmos_half_width (listed miss, no entry) | the slewing pair's output PMOS at 4 um instead of 8 um | nothing: the model's THD moves to -62.9 dBc at ss_cold and -65.4 dBc at ss_hot, inside the row |
+
+The output common mode sits up to 119 mV above vdd/2 at ff_hot, because int2's ringamps settle 25 mV to 60 mV from vtop, the trip point of a replica of int1's input stage. No row bounds it, and it is listed in signoff/pending for the next review.
 
 The ringamp block bench (`signoff sim signoff/filter.toml ringamp --corner CORNER`) gave the design figures below, which are targets of the plan, not rows. It does not finish at ss_cold (see the design note "Ringamp block bench stalls at ss_cold").
 
