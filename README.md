@@ -109,6 +109,7 @@ The commands are listed in the table below.
 | `make offset100` | the offset bench over 100 mismatch samples at tt, outside CI |
 | `make sequencer`, `make sequencer_sim` | the co-simulated sequencer at ss_cold, and its self-checking RTL bench |
 | `make capacitors` | the capacitor units and the response that H(z) gives them |
+| `make sequencer_flow` | the sequencer through the stock OpenROAD flow on sky130hd (flow/), printing routing violations and the slack at the slow and fast Liberty corners with a 5 % derate |
 | `make model_check` | the real-number model's self-check: gains against H(z), gain changes with finite ringamp gain, and the DC sign |
 
 `CORNER=ss_cold make` runs the function bench at another corner.
@@ -146,8 +147,9 @@ The folders hold the files below.
 | spice/ | one subcircuit a block: ringamp, tgate, integrator (int2's core with its sampled branch), int1 (flat, drawn), int2, clkgen, refgen, sequencer (co-simulation wrapper), filter |
 | layout/ | the klayout.db script that draws int1 |
 | rtl/, tb/ | the sequencer and its self-checking testbench, and the model's self-checking testbench and tone driver |
-| benches/ | ngspice decks, the shared harness, the noise estimate and the measurement code |
+| benches/ | ngspice decks, the shared harness, the noise estimate, the model bench and the measurement code |
 | model/ | the loop's charge equations, the design script for the capacitor units, the real-number model and the generator of its self-check's reference |
+| flow/ | the sequencer's stock-flow settings, constraints and flow script |
 | signoff/ | the sign-off configurations (filter.toml, int1.toml for the drawn int1), the locked limits and the pending list |
 | sweeps/ | the crossings configuration, run outside CI |
 | tests/ | tests of the measurement code, the design scripts and the model, the planted faults (tests/faults), and the model's parameter file and planted faults (tests/cases) |
