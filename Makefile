@@ -116,6 +116,22 @@ offset100: build layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 100 --out build/offset100
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet
+
+SPEC        ?= build/signoff/filter/spec
+MODEL_SPEC  ?= build/signoff/filter/spec
+OFFSET_SPEC ?= build/offset100/spec
+
+# the PNGs of doc/datasheet.rst from finished sign-off runs, with the model
+# run again at tt for the response
+datasheet:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py --spec $(SPEC) --model $(MODEL_SPEC) --offset $(OFFSET_SPEC) --out doc
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
