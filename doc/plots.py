@@ -5,10 +5,7 @@
 """Generates the datasheet's PNG figures from sign-off run folders and the
 real-number model. Each figure names this script and the run folder it was
 generated from in a footnote. Any missing file or unreadable line stops the
-script with an error.
-
-    plots.py --spec DIR --model DIR [--offset DIR] --out DIR
-"""
+script with an error."""
 
 import argparse
 import concurrent.futures
@@ -307,15 +304,15 @@ def plot_spectrum(model, out):
     folders = [Path(model) / "model" / name for name in ("tt", "ss_cold")]
     figure, axes = new_figure()
     marks = {}
-    for folder, color in zip(folders, ("C0", "C1")):
+    for folder, color, layer in zip(folders, ("C0", "C1"), (3, 2)):
         data = read_tone(folder / "model_tone.txt")
         frequencies, level, tone = spectrum(data)
         distortion = measure.thd_dbc(data[:, 3] - data[:, 4], frequencies[tone], CLOCK_HZ, HARMONICS)
-        axes.semilogx(frequencies[1:], level[1:], color=color, linewidth=0.6,
+        axes.semilogx(frequencies[1:], level[1:], color=color, linewidth=0.6, alpha=0.85, zorder=layer,
                       label=f"{folder.name}, THD {distortion:.1f} dBc")
         harmonic_bins = [order * tone for order in HARMONICS]
         axes.plot(frequencies[harmonic_bins], level[harmonic_bins], "o", color=color,
-                  markerfacecolor="none", markersize=5)
+                  markerfacecolor="none", markersize=5, zorder=4)
         for order, index in zip(HARMONICS, harmonic_bins):
             point = (frequencies[index], level[index])
             if order not in marks or point[1] > marks[order][1]:
