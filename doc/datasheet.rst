@@ -1,0 +1,524 @@
+===================================================
+Ringamp switched-capacitor Butterworth filter
+===================================================
+
+1 Description
+=============
+
+The filter is a second-order switched-capacitor Butterworth low-pass filter
+on SKY130 (sky130A). It removes the switching ripple from the differential
+current-sense and output-voltage signals of a multi-phase buck controller
+before they reach the monitoring ADC. The corner is 200 kHz at a 10 MHz
+clock, 2 MHz is attenuated by 36 dB or more, and the DC gain is one. The
+filter runs from one supply of 1.62 V to 1.98 V over -40 C to 125 C.
+
+Both integrators are pseudo-differential pairs of self-biased ring
+amplifiers (ringamps) with bottom-plate sampling on MIM capacitors, so the
+supply current is spent on capacitor size rather than on amplifier bias. The
+output is a sampled voltage that is held for the ADC through p2, and the
+sample output tells the ADC when to sample.
+
+2 Block diagram
+===============
+
+The filter contains the two integrators, a clock generator, a reference
+generator and a sequencer, connected as shown below.
+
+::
+
+    vinp ─┐      ┌────────── int1 ──────────┐      ┌────────── int2 ──────────┐
+    vinn ─┴─ Cin ┤ ringamp P / N, CA, CMFB  ├─ C12 ┤ ringamp P / N, CB, Cd,   ├──┬── voutp
+            ┌Cfb─┤ integrates on p2         │      │ CMFB, integrates on p1   │  └── voutn
+            │    └──────────────────────────┘      └──────────────────────────┘  │
+            └────────────────────────── V2, halves crossed ──────────────────────┘
+    clk ─► clkgen ─► p1 p1d p2 p2d and complements, sample     refgen ─► vcm, vtop
+    en  ─► sequencer ─► run (clkgen), reset (integrators), ready
+
+int1 integrates the input on Cin and int2's output on Cfb during p2, with
+the halves of the feedback crossed. int2 integrates int1's output through
+C12 during p1, damped by Cd, and holds its output through p2 while the ADC
+samples it. Each integrator sets its own output common mode with a switched
+capacitor CMFB. The clock generator makes the non-overlapping phases, their
+delayed copies for bottom-plate sampling and the sample output. The
+reference generator supplies the common-mode reference vcm and the top-plate
+reference vtop. The sequencer is synthesized logic that starts the clock
+generator, holds both integrators in reset and raises ready.
+
+int1 is drawn (see section 8). int2, the clock generator, the reference
+generator and the sequencer are schematics with estimated wire loads.
+
+3 Pins
+======
+
+The pins of the top cell ``filter`` are listed below.
+
+============  =========  ===================================================================
+Pin           Direction  Description
+============  =========  ===================================================================
+vinp, vinn    input      differential input, common mode 0.6 V to 1.2 V, from a 2 kOhm source
+voutp, voutn  output     differential output, held through p2, 1.2 Vpp differential full scale
+clk           input      10 MHz clock, 50 % duty cycle
+en            input      asynchronous enable, low resets the filter
+ready         output     high once the output has settled after enable (115 clock cycles after en)
+sample        output     high during p2, when the ADC may sample, falls at least 2 ns ahead of p2
+vdd, vss      supply     1.62 V to 1.98 V
+============  =========  ===================================================================
+
+4 Operating conditions
+======================
+
+The filter is specified under the conditions below.
+
+=====================================  =====  ====  =====  =====
+Parameter                              Min    Typ   Max    Unit
+=====================================  =====  ====  =====  =====
+Supply voltage vdd                     1.62   1.8   1.98   V
+Temperature                            -40    27    125    C
+Clock frequency                               10           MHz
+Clock duty cycle                              50           %
+Input common mode                      0.6          1.2    V
+Source resistance, each input                 2            kOhm
+Differential full scale, in and out           1.2          Vpp
+ADC sampling capacitance, each output         2            pF
+ADC switch opening after sample falls               1      ns
+=====================================  =====  ====  =====  =====
+
+The figures of section 6 are given at the four corners below, which hold
+the supply and temperature extremes with the slow and fast devices.
+
+=======  =======  ======  ======  ===========
+Corner   Devices  Supply  Temp.   R and C
+=======  =======  ======  ======  ===========
+tt       tt       1.8 V   27 C    typical
+ss_cold  ss       1.62 V  -40 C   high
+ss_hot   ss       1.62 V  125 C   high
+ff_hot   ff       1.98 V  125 C   low
+=======  =======  ======  ======  ===========
+
+5 Operation
+===========
+
+While en is low, the clock generator is stopped and both integrators are
+held in reset. The sequencer synchronises the rising edge of en to clk,
+starts the clock generator, releases the integrators after 16 clock cycles
+of reset and raises ready 96 cycles later, 115 clock cycles after en in all.
+The output is valid from ready onward. en may fall at any time and resets
+the filter at once.
+
+Each clock period the output is updated in p1 and held through p2. sample
+is high during p2. The ADC tracks the output while sample is high and must
+open its sampling switch within 1 ns of sample falling, which comes at least
+2 ns before p2 ends and int2 starts its next integration. The output common
+mode lies near vdd/2 (59 mV above it at tt and 119 mV above it at ff_hot).
+
+6 Electrical characteristics
+============================
+
+6.1 Runs
+--------
+
+The figures below come from four runs. The CI run is ``signoff run`` of
+signoff/filter.toml and signoff/int1.toml in CI on commit 485bbfc. The
+model run is ``signoff sim signoff/filter.toml model --corner
+tt,ss_cold,ss_hot,ff_hot`` on commit 3ebd018. The offset run is
+``make offset100``, the offset bench over 100 mismatch samples at tt,
+recorded in commit 485bbfc. The flow run is ``signoff sim
+signoff/filter.toml sequencer_flow``.
+
+Every whole-filter transistor bench simulates the capacitance-only
+extraction of int1 with the other blocks as schematics, which the table
+gives as "extracted int1". The noise estimate and the clock generator bench
+use schematic blocks only. The model rows run the real-number model with
+parameters taken from block benches at the same corner.
+
+6.2 Rows
+--------
+
+Every row of the sign-off is given in the table below with its limit, its
+figure at each corner and the run and bench that made it. A row bounded at
+tt only gives its other figures in parentheses, which are not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 10 7 7 7 7 10 12
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Result
+     - Source
+   * - gain_200k
+     - gain at 200 kHz, sampled output over input, dB
+     - -3.5 to -2.5
+     - -2.91
+     - -2.98
+     - -2.94
+     - -2.93
+     - met
+     - extracted int1, CI run, response
+   * - atten_2m
+     - attenuation at 2 MHz, dB
+     - 36 min
+     - 38.85
+     - 38.90
+     - 38.88
+     - 38.87
+     - met
+     - extracted int1, CI run, response
+   * - function_tt
+     - gain at 20 kHz, 1.2 Vpp differential, dB
+     - -0.5 to 0.5 at tt
+     - 0.094
+     -
+     -
+     -
+     - met
+     - extracted int1, CI run, function
+   * - function
+     - gain at 20 kHz, 1.2 Vpp differential, dB
+     - -0.5 to 0.5
+     - 0.094
+     - 0.044
+     - 0.060
+     - 0.088
+     - met
+     - extracted int1, CI run, function
+   * - supply
+     - average supply current, clock running, mA
+     - 1.5 max at tt
+     - 0.728
+     - (0.272)
+     - (0.508)
+     - (1.334)
+     - met
+     - extracted int1, CI run, function
+   * - settling_int1
+     - int1 within 1 mV of its settled value after the phase edge, ns
+     - 40 max
+     - 25.7
+     - 30.1
+     - 34.0
+     - 20.5
+     - met
+     - extracted int1, CI run, settling
+   * - settling_int2
+     - int2 within 1 mV of its settled value after the phase edge and before
+       the ADC holds, ns
+     - 40 max
+     - 22.7
+     - 36.4
+     - 34.0
+     - 19.4
+     - met
+     - extracted int1, CI run, settling
+   * - settling (int1 alone)
+     - int1 within 1 mV of its settled value, next stage as load, ns
+     - 40 max
+     - 26.3
+     - 32.4
+     - 36.4
+     - 19.2
+     - met
+     - extracted int1, CI run, int1_settling
+   * - noise
+     - output noise 0 to 5 MHz referred to the input, at 125 C, uVrms
+       (estimate, see 6.3)
+     - 300 max
+     - 198.8
+     - 175.4
+     - 175.4
+     - 230.1
+     - met
+     - schematic, CI run, noise
+   * - noise_stretch
+     - as noise, stretch goal, uVrms (estimate, see 6.3)
+     - 200 max
+     - 198.8
+     - 175.4
+     - 175.4
+     - 230.1
+     - missed at ff_hot
+     - schematic, CI run, noise
+   * - offset
+     - output differential offset, sigma of 24 samples at tt, mV
+     - 5 max at tt
+     - 3.86
+     -
+     -
+     -
+     - met
+     - extracted int1, CI run, offset
+   * - (not a row)
+     - output differential offset, sigma of 100 samples at tt, mV
+     -
+     - 4.04
+     -
+     -
+     -
+     -
+     - extracted int1, offset run
+   * - stability_int1p
+     - ripple of int1's P ringamp held active for 2 us after slewing, mV
+     - 1 max
+     - 0.018
+     - 0.011
+     - 0.132
+     - 0.170
+     - met
+     - extracted int1, CI run, stability
+   * - stability_int1n
+     - as stability_int1p, N ringamp, mV
+     - 1 max
+     - 0.018
+     - 0.011
+     - 0.132
+     - 0.170
+     - met
+     - extracted int1, CI run, stability
+   * - stability_int2p
+     - as stability_int1p, int2's P ringamp, mV
+     - 1 max
+     - 0.011
+     - 0.006
+     - 0.150
+     - 0.196
+     - met
+     - extracted int1, CI run, stability
+   * - stability_int2n
+     - as stability_int1p, int2's N ringamp, mV
+     - 1 max
+     - 0.011
+     - 0.006
+     - 0.150
+     - 0.198
+     - met
+     - extracted int1, CI run, stability
+   * - startup
+     - supply ramp's end to output settled within 1 %, us
+     - 20 max
+     - 7.75
+     - 7.75
+     - 7.75
+     - 7.75
+     - met
+     - extracted int1, CI run, startup
+   * - output_sign_dc
+     - settled differential output for +300 mV differential DC in, mV
+     - 280 to 320
+     - 300.1
+     - 299.0
+     - 299.6
+     - 297.2
+     - met
+     - extracted int1, CI run, startup
+   * - output_sign_ac
+     - +1 when the 20 kHz output is within 90 degrees of its input
+     - +1
+     - +1
+     - +1
+     - +1
+     - +1
+     - met
+     - extracted int1, CI run, function
+   * - thd_transistors
+     - THD at 20 kHz, 1.2 Vpp differential, harmonics 2 to 5, dBc
+     - -60 max
+     - -72.5
+     - -63.5
+     - -69.3
+     - -71.2
+     - met
+     - extracted int1, CI run, function
+   * - sample_lead
+     - sample falling ahead of p2 falling, worst edge, ns
+     - 2 min
+     - 4.29
+     - 6.14
+     - 6.46
+     - 3.46
+     - met
+     - schematic, CI run, clkgen
+   * - thd
+     - THD at 20 kHz, 1.2 Vpp differential, on the model, dBc
+     - -60 max
+     - -72.5
+     - -64.6
+     - -69.4
+     - -72.9
+     - met
+     - model, model run
+   * - thd_stretch
+     - as thd, stretch goal, dBc
+     - -70 max
+     - -72.5
+     - -64.6
+     - -69.4
+     - -72.9
+     - missed at ss_cold and ss_hot
+     - model, model run
+   * - model_agreement
+     - model against transistors on the 2 MHz attenuation, dB
+     - 1 max
+     - 0.082
+     - 0.097
+     - 0.088
+     - 0.053
+     - met
+     - model and extracted int1, model run
+   * - sequencer_bench
+     - failed checks of the self-checking RTL testbench
+     - 0 max
+     - 0
+     -
+     -
+     -
+     - met
+     - RTL, CI run, sequencer_sim
+   * - sequencer_reset
+     - outputs still unknown after reset
+     - 0 max
+     - 0
+     -
+     -
+     -
+     - met
+     - RTL, CI run, sequencer_sim
+   * - sequencer_route
+     - violations left after detailed routing
+     - 0 max
+     - 0
+     -
+     -
+     -
+     - met
+     - gate level, flow run
+   * - sequencer_setup_slow
+     - worst setup slack, slow corner, 5 % derate, ns
+     - 0 min
+     - 9.332
+     -
+     -
+     -
+     - met
+     - gate level, flow run
+   * - sequencer_hold_slow
+     - worst hold slack, slow corner, 5 % derate, ns
+     - 0 min
+     - 0.526
+     -
+     -
+     -
+     - met
+     - gate level, flow run
+   * - sequencer_setup_fast
+     - worst setup slack, fast corner, 5 % derate, ns
+     - 0 min
+     - 9.71
+     -
+     -
+     -
+     - met
+     - gate level, flow run
+   * - sequencer_hold_fast
+     - worst hold slack, fast corner, 5 % derate, ns
+     - 0 min
+     - 0.126
+     -
+     -
+     -
+     - met
+     - gate level, flow run
+
+The sequencer rows have no process corner. The sequencer's RTL testbench
+runs in Icarus, and the flow times the routed sequencer at its own slow and fast
+Liberty corners, so its slacks stand in the tt column.
+
+Two rows are missed, and both are stretch goals. noise_stretch is missed at
+ff_hot, where the estimate is 230.1 uVrms against 200 uVrms. thd_stretch is
+missed at ss_cold and ss_hot, where the model gives -64.6 dBc and -69.4 dBc
+against -70 dBc. Every other row is met at every corner it is judged at.
+
+6.3 Noise estimate
+------------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+and not a simulation of the running filter. It adds 2kT/C of every switched
+capacitor to each ringamp's .noise at its settled operating point, taken in
+the network of its own sampling instant. Every term is carried to the output
+through the loop's charge equations and referred to the input over the band
+from 0 to 5 MHz. The terms at tt are listed below.
+
+============================================  ======
+Term                                          uVrms
+============================================  ======
+kT/C of int1                                  70.1
+kT/C of int2                                  98.0
+int1's ringamps, sampled by C12               70.5
+int2's ringamps, sampled by Cfb               63.1
+int2 holding, sampled by the ADC              126.6
+Total                                         198.8
+============================================  ======
+
+6.4 Other figures
+-----------------
+
+The benches also print the figures below, which no row bounds. They come
+from the CI run.
+
+=================================================  ======  =======  ======  ======  ==========
+Figure                                             tt      ss_cold  ss_hot  ff_hot  Bench
+=================================================  ======  =======  ======  ======  ==========
+phase at 20 kHz, degrees                           -8.50   -8.49    -8.51   -8.53   function
+int2 error when the ADC holds, mV                  0.0004  -0.091   0.095   -0.013  settling
+en to ready, clock cycles                          115     115      115     115     startup
+supply current in reset, mA                        0.71    0.25     0.49    1.31    startup
+output common mode above vdd/2, mV                 59      9        49      119     startup
+=================================================  ======  =======  ======  ======  ==========
+
+7 Typical characteristics
+=========================
+
+The curves below are generated by doc/plots.py from the runs of section 6.1
+(``make datasheet``). Each names its run folder in a footnote.
+
+The model's frequency response at tt is shown below with the transistor
+figures at 200 kHz and 2 MHz at every corner and the limits of gain_200k and
+atten_2m. The model was run through its tone driver at 0.6 Vpp differential,
+each tone over a whole number of its periods and of the clock, and the gain
+is the single-bin DFT of output over input.
+
+.. image:: datasheet_response.png
+
+The model's output spectrum at 20 kHz and 1.2 Vpp differential is shown
+below at tt and ss_cold, from the model bench's own records. It is the
+windowless DFT of the coherent record, with harmonics 2 to 5 circled. The
+floor is the model's 2kT/C noise.
+
+.. image:: datasheet_spectrum.png
+
+The settling of int1 after the p2 edge at tt is shown below, with the clock
+held after the edge so that the settled value can be read. The lower plot
+gives each output's distance from its settled value with the 1 mV band and
+the 40 ns limit.
+
+.. image:: datasheet_settling.png
+
+The output offset over mismatch samples at tt is shown below for the 24
+samples of the offset row and the 100 samples of the offset run, against
+a normal curve of the 5 mV sigma limit. Both runs have a mean near -3 mV,
+which the layout adds and which has not been traced.
+
+.. image:: datasheet_offset.png
+
+8 Layout
+========
+
+int1 is drawn with its capacitor array above the ringamps and switches, and
+is checked by DRC and LVS and extracted in signoff/int1.toml. The plot below
+is drawn by ``make layout``.
+
+.. image:: int1_layout.png
