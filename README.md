@@ -14,7 +14,7 @@ This IP is a second-order switched-capacitor Butterworth low-pass filter on SKY1
 
 ## 1 Results
 
-int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. Each figure below was made on 2026-12-21 by `signoff sim CONFIG BENCH --corner CORNER`, one bench at one corner, on the circuit of commit 96303f4 (the commits after it change only a measurement guard and documents). The model rows were made on 2026-12-21 by `signoff sim signoff/filter.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the model of commit 3ebd018, and the flow rows by `signoff sim signoff/filter.toml sequencer_flow`. `make test` runs the same benches in `signoff run`. The rows thd_transistors, output_sign_dc, output_sign_ac and sample_lead are the project's own, and the others are the specification's.
+int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. The transistor figures below come from the CI run of commit 485bbfc (`signoff run` of signoff/filter.toml and signoff/int1.toml), and the circuits have not changed since. The model rows were made on 2026-12-21 by `signoff sim signoff/filter.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the model of commit 3ebd018, and the flow rows by `signoff sim signoff/filter.toml sequencer_flow`. `make test` runs the same benches in `signoff run`. The rows thd_transistors, output_sign_dc, output_sign_ac and sample_lead are the project's own, and the others are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ int1 is drawn (layout/int1.py) and signed off on its own in signoff/int1.toml, a
 | function_tt, function | gain at 20 kHz, 1.2 Vpp, dB | -0.5 to 0.5 | 0.094 | 0.044 | 0.060 | 0.088 | 0.41 dB | extracted int1, function |
 | supply | supply current, mA | 1.5 max at tt | 0.728 | (0.272) | (0.508) | (1.334) | 0.77 mA | extracted int1, function |
 | thd_transistors | THD at 20 kHz, 1.2 Vpp, dBc | -60 max | -72.5 | -63.5 | -69.3 | -71.2 | 3.5 dB | extracted int1, function |
-| settling_int1 | int1 settling to 1 mV, ns | 40 max | 25.8 | 30.1 | 34.0 | 20.5 | 6.0 ns | extracted int1, settling |
+| settling_int1 | int1 settling to 1 mV, ns | 40 max | 25.7 | 30.1 | 34.0 | 20.5 | 6.0 ns | extracted int1, settling |
 | settling_int2 | int2 settling to 1 mV, ns | 40 max | 22.7 | 36.4 | 34.0 | 19.4 | 3.6 ns | extracted int1, settling |
 | settling (int1.toml) | int1 alone settling to 1 mV, ns | 40 max | 26.3 | 32.4 | 36.4 | 19.2 | 3.6 ns | extracted int1, int1_settling |
 | noise | input-referred noise at 125 C, uVrms (estimate) | 300 max | 198.8 | 175.4 | 175.4 | 230.1 | 70 uVrms | schematic ringamps, noise |
