@@ -35,15 +35,16 @@ build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 
 .PHONY: model_check
 
-MODEL_SOURCES := rtl/sequencer.sv model/filter_model.sv
+MODEL_SOURCES  := rtl/sequencer.sv model/filter_model.sv
+MODEL_INCLUDES := model/comment.svh tb/tone_stimulus.svh
 
-build/model/filter_model_tb.vvp: $(MODEL_SOURCES) tb/filter_model_tb.sv
+build/model/filter_model_tb.vvp: $(MODEL_SOURCES) tb/filter_model_tb.sv $(MODEL_INCLUDES)
 	mkdir -p build/model
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I model -I tb -o $@ $(filter %.sv,$^)
 
-build/model/filter_model_run.vvp: $(MODEL_SOURCES) tb/filter_model_run.sv
+build/model/filter_model_run.vvp: $(MODEL_SOURCES) tb/filter_model_run.sv $(MODEL_INCLUDES)
 	mkdir -p build/model
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I model -I tb -o $@ $(filter %.sv,$^)
 
 # also writes the finite-gain parameter files beside it
 build/model/reference.txt: model/reference.py model/loop.py tests/cases/model_ideal.params

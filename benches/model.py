@@ -548,7 +548,8 @@ def compile_model(folder):
     binary = folder / "model_run.vvp"
     sources = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "filter_model.sv",
                ROOT / "tb" / "filter_model_run.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
+    includes = ["-I", str(ROOT / "model"), "-I", str(ROOT / "tb")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + includes + [str(path) for path in sources],
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")

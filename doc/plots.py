@@ -199,7 +199,8 @@ def compile_model(scratch):
     binary = scratch / "model_run.vvp"
     for source in MODEL_SOURCES:
         existing(source)
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in MODEL_SOURCES],
+    includes = ["-I", str(ROOT / "model"), "-I", str(ROOT / "tb")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + includes + [str(path) for path in MODEL_SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise PlotError(f"iverilog failed: {result.stderr.strip()}")

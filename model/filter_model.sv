@@ -67,6 +67,8 @@ module filter_model #(
     // Parameter file
     // ------------------------------------------------------------------------
 
+    `include "comment.svh"
+
     string file;
     string names[$];
     real   values[$];
@@ -95,11 +97,7 @@ module filter_model #(
         number = 0;
         while ($fgets(line, fd)) begin
             number++;
-            for (int i = 0; i < line.len(); i++)
-                if (line[i] == "#") begin
-                    line = line.substr(0, i - 1);
-                    break;
-                end
+            line = without_comment(line);
             fields = $sscanf(line, "%s %g %s", name, value, rest);
             if (fields <= 0) continue;
             if (fields != 2) $fatal(1, "%s:%0d: expected a name and a value", file, number);

@@ -27,17 +27,7 @@ module filter_model_run;
         .clk(clk), .en(en), .ready(ready), .sample(sample)
     );
 
-    // Input first, then the edge, so the model reads vin at that instant
-    task automatic drive_clock();
-        real signal;
-        forever begin
-            signal = offset + amplitude * $sin(2 * PI * frequency * $realtime * 1e-9);
-            vinp   = INPUT_CM + signal / 2;
-            vinn   = INPUT_CM - signal / 2;
-            clk    = ~clk;
-            #(PERIOD / 2);
-        end
-    endtask
+    `include "tone_stimulus.svh"
 
     initial begin
         void'($value$plusargs("frequency=%g", frequency));

@@ -53,17 +53,7 @@ module filter_model_tb;
     // Stimulus
     // ------------------------------------------------------------------------
 
-    // Input first, then the edge, so the models read vin at that instant
-    task automatic drive_clock();
-        real signal;
-        forever begin
-            signal = offset + amplitude * $sin(2 * PI * frequency * $realtime * 1e-9);
-            vinp   = INPUT_CM + signal / 2;
-            vinn   = INPUT_CM - signal / 2;
-            clk    = ~clk;
-            #(PERIOD / 2);
-        end
-    endtask
+    `include "tone_stimulus.svh"
 
     // ------------------------------------------------------------------------
     // Reference
@@ -80,6 +70,8 @@ module filter_model_tb;
         tones.push_back(tone);
     endtask
 
+    `include "comment.svh"
+
     task automatic read_reference();
         int    fd, fields, number;
         string line, kind, rest;
@@ -90,11 +82,7 @@ module filter_model_tb;
         number = 0;
         while ($fgets(line, fd)) begin
             number++;
-            for (int i = 0; i < line.len(); i++)
-                if (line[i] == "#") begin
-                    line = line.substr(0, i - 1);
-                    break;
-                end
+            line = without_comment(line);
             fields = $sscanf(line, "%s %g %g %g %s", kind, first, second, third, rest);
             if (fields <= 0) continue;
             if (kind == "gain" && fields == 3) begin

@@ -24,7 +24,7 @@ MODEL = ROOT / "model" / "filter_model.sv"
 
 def compile_bench(tmp_path, model, bench):
     output = tmp_path / (Path(bench).stem + ".vvp")
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output),
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-I", str(ROOT / "tb"), "-o", str(output),
                     str(SEQUENCER), str(model), str(ROOT / "tb" / bench)],
                    check=True, capture_output=True, text=True)
     return output
