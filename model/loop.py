@@ -14,6 +14,8 @@ a = Cd/CB and b = C12 Cfb/(CA CB), on the output sampled once a period.
 import cmath
 import math
 
+import numpy as np
+
 CORNER_HZ = 200e3
 CLOCK_HZ = 10e6
 
@@ -81,3 +83,44 @@ def output_variance(cells, unit_farad, charge1, charge2, length=4000):
         return total
 
     return charge1 * energy(True) + charge2 * energy(False)
+
+
+# ----------------------------------------------------------------------------
+# Noise transfers
+# ----------------------------------------------------------------------------
+
+def charge_transfer(cells, unit_farad, frequency_hz, clock_hz=CLOCK_HZ):
+    """V2 per coulomb put into int1's and int2's summing nodes once a period
+    (q1 and q2), as complex arrays over frequency_hz. Both repeat at the
+    clock, so a source frequency above clock_hz / 2 gives its alias."""
+    z_inv = np.exp(-2j * np.pi * np.asarray(frequency_hz, dtype=float) / clock_hz)
+    ca = cells["ca"] * unit_farad
+    cb = cells["cb"] * unit_farad
+    cd = cells["cd"] * unit_farad
+    cfb = cells["cfb"] * unit_farad
+    c12 = cells["c12"] * unit_farad
+    first = ca * (1.0 - z_inv)
+    second = (cb + cd) - cb * z_inv
+    determinant = first * second + c12 * cfb * z_inv
+    return c12 * z_inv / determinant, first / determinant
+
+
+def switched_farad(cells, unit_farad):
+    """Capacitance that joins int1's and int2's summing nodes only while each
+    integrates: the input branches, Cd and both CMFB capacitors."""
+    first = (cells["cin"] + cells["cfb"] + cells["own1"] + cells["cross1"]) * unit_farad
+    second = (cells["c12"] + cells["own2"] + cells["cross2"]) * unit_farad
+    return first, second
+
+
+def node_transfer(cells, unit_farad, held_farad, frequency_hz, clock_hz=CLOCK_HZ):
+    """V2 per volt on int1's and int2's summing nodes, each sampled at the end
+    of its integrating phase. held_farad holds the capacitance that stays on
+    each node through its hold phase (integrating capacitor, wiring, ringamp
+    input). A node at v[n] puts (held + switched) v[n] - held v[n-1] into its
+    charge equation, which at DC is the switched capacitance alone."""
+    z_inv = np.exp(-2j * np.pi * np.asarray(frequency_hz, dtype=float) / clock_hz)
+    first, second = charge_transfer(cells, unit_farad, frequency_hz, clock_hz)
+    switched = switched_farad(cells, unit_farad)
+    return tuple(gain * ((held + joined) - held * z_inv)
+                 for gain, held, joined in zip((first, second), held_farad, switched))

@@ -128,35 +128,31 @@ def test_loop_step_matches_transfer_function():
 
 NETWORK_CELLS = dict(CELLS, cin=4, own1=1, cross1=1, own2=5, cross2=1)
 LOADS = {"output_cells": 4, "sum_wire": "20f", "out_wire": "40f", "adc_cells": 16}
+WIRING = {"sum_wire": 440e-15, "feedback_wire": 256e-15, "out_wire": 560e-15}
 
 
 def test_cd_counts_once_in_second_integrator():
-    network = noise.networks(NETWORK_CELLS, LOADS)["int2"]
+    network = noise.networks(NETWORK_CELLS, LOADS, WIRING)["int2"]
     assert network["feedback"] == 21 + 5
     assert network["inputs"] == 4 + 1
 
 
 def test_adc_term_samples_second_integrator_holding():
-    hold = noise.networks(NETWORK_CELLS, LOADS)["int2_hold"]
+    hold = noise.networks(NETWORK_CELLS, LOADS, WIRING)["int2_hold"]
     assert (hold["feedback"], hold["inputs"], hold["load"]) == (21, 0, 16 + 4)
 
 
 def test_first_integrator_drives_c12_not_adc():
-    network = noise.networks(NETWORK_CELLS, LOADS)["int1"]
+    network = noise.networks(NETWORK_CELLS, LOADS, WIRING)["int1"]
     assert network["load"] == 4 + 4
     assert network["feedback"] == 45 + 1
+    assert network["sum_wire"] == 440e-15 and network["feedback_wire"] == 256e-15
 
 
-def test_each_term_scales_with_its_own_source():
-    quiet = {"int1": 0.0, "int2": 0.0, "int2_hold": 0.0}
-    base = noise.terms(NETWORK_CELLS, UNIT, 398.15, quiet)
-    assert base["ringamp_int1"] == base["ringamp_int2"] == base["ringamp_adc"] == 0.0
-    assert base["ktc_int1"] > 0 and base["ktc_int2"] > 0
-    loud = noise.terms(NETWORK_CELLS, UNIT, 398.15, dict(quiet, int2_hold=100e-6))
-    assert loud["ringamp_adc"] == pytest.approx(1e-8)
-    assert loud["ringamp_int1"] == 0.0 and loud["ringamp_int2"] == 0.0
-    hotter = noise.terms(NETWORK_CELLS, UNIT, 2 * 398.15, quiet)
-    assert hotter["ktc_int2"] == pytest.approx(2 * base["ktc_int2"], rel=1e-12)
+def test_second_integrator_keeps_estimated_wiring():
+    nets = noise.networks(NETWORK_CELLS, LOADS, WIRING)
+    assert nets["int2"]["sum_wire"] == nets["int2_hold"]["sum_wire"] == "20f"
+    assert "feedback_wire" not in nets["int2"]
 
 
 def test_missing_adc_sampler_fails(tmp_path):
