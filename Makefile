@@ -11,7 +11,11 @@ SIGNOFF := signoff
 CROSSINGS     := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
 HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 
-.PHONY: crossings offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+CM_BENCHES    := function_cm offset_cm
+CM_CORNERS    := ss_cold ff_hot
+CM_LEVELS     := 0.6 1.2
+
+.PHONY: crossings common_mode offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -110,6 +114,26 @@ crossings: build layout
 	done; \
 	$(SIGNOFF) sim sweeps/crossings.toml ringamp --corner $(HOT_CROSSINGS) \
 	    --out build/crossings/ringamp || status=1; \
+	exit $$status
+
+# function and offset with the input common mode at each end of its range,
+# one run a case so that every case runs when one fails; the figures go to
+# build/common_mode/table.md
+common_mode: build layout
+	rm -rf build/common_mode && mkdir -p build/common_mode
+	status=0; \
+	for bench in $(CM_BENCHES); do \
+	    for corner in $(CM_CORNERS); do \
+	        for level in $(CM_LEVELS); do \
+	            case=$$bench-$$corner-$$level; \
+	            $(SIGNOFF) sim sweeps/common_mode.toml $$bench -j 1 --corner $$corner \
+	                --at input_cm=$$level --out build/common_mode/$$case \
+	                > build/common_mode/$$case.log 2>&1 || status=1; \
+	            cat build/common_mode/$$case.log; \
+	        done; \
+	    done; \
+	done; \
+	$(PYTHON) sweeps/common_mode.py build/common_mode || status=1; \
 	exit $$status
 
 # offset over 100 fixed-seed mismatch samples

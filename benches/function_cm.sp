@@ -1,0 +1,29 @@
+function_cm: full-scale 20 kHz tone through the filter at a set input common mode
+* ============================================================================
+* function_cm.sp  function bench at the input common mode input_cm
+* ============================================================================
+* function.sp with both sources centred on the parameter input_cm, which
+* make common_mode sets with --at. The deck has no default for it, so a run
+* without it fails. 1.2 Vpp differential at 20 kHz, DFT window 10 us to 60 us.
+
+.param enable_at = 0.2u
+.param hold_high_at = 1 hold_high_end = 1 hold_low_at = 1 hold_low_end = 1
+
+vsupply   supply 0 pwl(0 0 50n {vdd})
+
+vsourcep  srcp 0 sin({input_cm} 0.3 20k)
+vsourcen  srcn 0 sin({input_cm} -0.3 20k)
+
+.include benches/harness.inc
+
+.save v(srcp) v(srcn) v(heldp) v(heldn) v(xadcp.track) i(vsupply) v(clk)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 60u
+let supply_current = -i(vsupply)
+wrdata function.txt v(srcp) v(srcn) v(heldp) v(heldn) v(xadcp.track) supply_current v(clk)
+.endc
+.end
