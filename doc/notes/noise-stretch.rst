@@ -1,11 +1,12 @@
 Noise stretch goal not reached
 ==============================
 
-The noise row (300 uVrms at 125 C) is met at every corner, but the stretch
-goal of 200 uVrms is not. The estimate prints each term on its own, and the
-ringamps' sampled noise dominates it, above all the ADC's sample of int2
-holding. The attempts are recorded below with the command that made each
-figure, ``signoff sim signoff/filter.toml noise --corner CORNER
+The noise row (300 uVrms at 125 C) is met at every corner run, but the
+stretch goal of 200 uVrms is not. The estimate prints each term on its own,
+and the ringamps' sampled noise dominates it, above all the ADC's sample of
+int2 holding. Attempts 1 to 4 below were made on the earlier estimate, which
+took each ringamp's .noise from 1 kHz and turned its rms into white charge
+once a cycle, with ``signoff sim signoff/filter.toml noise --corner CORNER
 --schematic``.
 
 1. Each term taken in the network of its own sampling instant: int1 driving
@@ -19,13 +20,43 @@ figure, ``signoff sim signoff/filter.toml noise --corner CORNER
    ADC's own 2 pF sets that network's load. The scale stays at four cells,
    which keeps the settling loads and the array's area.
 3. An input NMOS of 16/2 in place of 8/1, to cut its flicker noise:
-   326.7 uVrms at ff_hot, under 1 % lower, because the sampled bandwidth and
-   not the flicker corner sets the term.
+   326.7 uVrms at ff_hot, under 1 % lower. The estimate of the time left
+   flicker noise out, so this attempt could not show its effect (see 5).
 4. The slewing NMOS narrowed from 2 um to 1 um, which lowers the output
    stage's rest gm: 277.8 uVrms at ff_hot, 234.5 uVrms at tt and
    203.9 uVrms at ss_hot (see "Slewing pair raising the sampled noise").
+5. Flicker noise taken in. The estimate now takes each ringamp's summing-node
+   spectrum from 1 Hz, shapes it by the node's transfer to the output and
+   folds it at the clock, and int1's network carries int1's extracted
+   wiring. It needs that extraction, so it runs without ``--schematic``:
+   ``signoff sim signoff/filter.toml noise --corner CORNER``. It reads
+   206.5 uVrms at tt and 235.8 uVrms at ff_hot, against 198.8 uVrms and
+   230.0 uVrms before, so the stretch goal is now missed at tt as well.
+   ss_cold and ss_hot have not been run on it.
 
-The remaining lever is the output stage's rest gm at the instants when C12
+The terms at tt are listed in the table below, each with its part from
+summing-node frequencies below 1 MHz. int2's integrating and holding terms
+are correlated, because the ADC's sample of int2 holding takes back the
+node noise that int2 settled with, so only the pair enters the total.
+
+==================================  ===========  ===========  ================
+Term, uVrms                         0 to 5 MHz   below 1 MHz  1 Hz to 20 kHz
+==================================  ===========  ===========  ================
+kT/C of int1                        70.1                      21.0
+kT/C of int2                        98.1                      1.7
+int1's ringamps                     84.8         59.5         50.4
+int2's ringamps, integrating        78.9         51.8         36.1
+int2 holding, sampled by the ADC    129.2        49.7         35.7
+int2's two terms together           144.6        57.3         12.0
+total                               206.5                     55.9
+==================================  ===========  ===========  ================
+
+Below 20 kHz, where the monitor reads, int1's flicker noise sets the
+estimate, and int2's cancels. A larger input pair in int1 now lowers it,
+at the cost of summing-node capacitance, which raises the white part of
+int1's term. int2's flicker reaches the output through the loop's band
+around the corner, so its input pair counts in the 0 to 5 MHz row too. The
+other lever is still the output stage's rest gm at the instants when C12
 and the ADC sample, for example turning the slewing pair off some
 nanoseconds before each sampling edge. That needs a delayed phase in the
 clock generator and is not built.
