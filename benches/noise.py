@@ -353,7 +353,8 @@ def white_charge(variance, gain, clock_hz=CLOCK_HZ):
     """Output density of white charge of the given variance a sample, seen as
     a source flat from 0 to clock_hz / 2, through gain(f) in V/C."""
     def power(source_hz):
-        return np.where(source_hz <= clock_hz / 2, 2.0 * variance / clock_hz * np.abs(gain(source_hz)) ** 2, 0.0)
+        density = 2.0 * variance / clock_hz * np.abs(gain(source_hz)) ** 2
+        return np.where(source_hz <= clock_hz / 2, density, 0.0)
     return power
 
 
@@ -405,14 +406,17 @@ def ringamp_powers(cells, unit_farad, held, hold_ratio, spectra, clock_hz=CLOCK_
     second = amplitude(spectra["int2"]["sum"])
     holding = amplitude(spectra["int2_hold"]["sum"])
 
+    def transfer(source_hz, node):
+        return node_transfer(cells, unit_farad, held, source_hz, clock_hz)[node]
+
     def integrating(source_hz):
-        return (node_transfer(cells, unit_farad, held, source_hz, clock_hz)[1] - hold_ratio) * second(source_hz)
+        return (transfer(source_hz, 1) - hold_ratio) * second(source_hz)
 
     def hold(source_hz):
         return hold_ratio * np.exp(1j * np.pi * source_hz / clock_hz) * holding(source_hz)
 
     return {
-        "ringamp_int1": lambda f: np.abs(node_transfer(cells, unit_farad, held, f, clock_hz)[0] * first(f)) ** 2,
+        "ringamp_int1": lambda f: np.abs(transfer(f, 0) * first(f)) ** 2,
         "ringamp_int2": lambda f: np.abs(integrating(f)) ** 2,
         "ringamp_adc": lambda f: np.abs(hold(f)) ** 2,
         "ringamp_int2_adc": lambda f: np.abs(integrating(f) + hold(f)) ** 2,
