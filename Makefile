@@ -11,7 +11,7 @@ SIGNOFF := signoff
 CROSSINGS     := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
 HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 
-.PHONY: crossings offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+.PHONY: crossings offset100 all build layout balance function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -65,6 +65,14 @@ model_check: build/model/filter_model_tb.vvp build/model/filter_model_run.vvp bu
 # int1's GDS and its plot doc/int1_layout.png; needs a Python with klayout
 layout:
 	$(KLAYOUT_PYTHON) layout/int1.py
+
+# int1's extraction and the P/N balance of its nets. The old netlist is
+# removed first, so a failed extraction fails here rather than checking a
+# stale one.
+balance: layout
+	rm -f build/extracted/int1.spice
+	$(SIGNOFF) extract signoff/int1.toml int1
+	$(PYTHON) benches/balance.py build/extracted/int1.spice
 
 # ----------------------------------------------------------------------------
 # Benches while designing
@@ -136,7 +144,7 @@ datasheet:
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build layout capacitors model_check signoff pending unit
+test: build layout capacitors model_check balance signoff pending unit
 
 # both configurations run even when the first fails
 signoff: build layout

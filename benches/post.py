@@ -228,9 +228,32 @@ def offset(folder):
     return {"vos_diff_mv": float(np.mean(output)) * 1e3}
 
 
+OFFSET_WINDOW = (6e-6, 8e-6)
+OFFSET_DRIFT = (0.02e-3, 0.02)  # the window's halves may differ by 0.02 mV plus 2 % of the offset
+
+
+def offset_systematic(folder):
+    """Mean held differential output over the window. A window whose halves
+    differ by more than OFFSET_DRIFT has not settled and fails."""
+    table = measure.read_table(folder / "offset_systematic.txt")
+    start, stop = OFFSET_WINDOW
+    _, output, _ = held_samples(table, start, stop=stop)
+    expected = round((stop - start) / PERIOD)
+    if abs(output.size - expected) > 1:
+        raise measure.MeasureError(f"{output.size} ADC samples from {start:g} s to {stop:g} s, "
+                                   f"{expected} expected")
+    middle = output.size // 2
+    drift = float(np.mean(output[middle:]) - np.mean(output[:middle]))
+    allowed = OFFSET_DRIFT[0] + OFFSET_DRIFT[1] * abs(float(np.mean(output)))
+    if abs(drift) > allowed:
+        raise measure.MeasureError(f"the output moves by {drift * 1e3:.3f} mV across the window, "
+                                   f"{allowed * 1e3:.3f} mV allowed")
+    return {"vos_diff_mv": float(np.mean(output)) * 1e3, "drift_mv": drift * 1e3}
+
+
 BENCHES = {"response": response, "function": function, "settling": settling,
            "stability": stability, "startup": startup, "offset": offset,
-           "int1_settling": int1_settling}
+           "offset_systematic": offset_systematic, "int1_settling": int1_settling}
 
 
 def main(argv):

@@ -8,11 +8,12 @@ Layout of int1
 int1 is drawn by ``layout/int1.py`` with klayout.db shapes only, and the
 same script writes ``build/gds/int1.gds`` and the plot below
 (``make layout``). Device sizes are named constants at the top of the
-script. The P half lies left of the centre line and the N half right of it,
-each drawn as the mirror image of the other. From the bottom up the block
-holds the ringamps' res_high_po resistors, the device rows (ptap, nfets, the
-ringamps' inner tracks, pfets in one nwell, ntap), a met3 bus and the
-capacitor array.
+script. The P half lies left of the centre line and the N half right of it.
+Every part of a half is drawn once, in coordinates that run away from the
+centre line, and placed twice, so the N half is the mirror image of the P
+half with its net names swapped. From the bottom up the block holds the
+ringamps' res_high_po resistors, the device rows (ptap, nfets, the ringamps'
+inner tracks, pfets in one nwell, ntap), a met3 bus and the capacitor array.
 
 Each ringamp starts at the centre line, so both input inverters form a
 matched pair there. Its pfets are packed in the upper row and its nfets in
@@ -32,31 +33,54 @@ Every inner net of a ringamp (x1, xp, xn, xps, xns, sn and sp) runs on its
 own met3 track between the nfet and pfet rows, on four levels shared by nets
 whose spans do not meet.
 
-Outward of the ringamp come its 14 transmission gates and the slew logic.
-The top-plate switches are placed first, then the reset switch, then the
-bottom-plate switches, with the input and feedback port switches and the
-bottom-plate short furthest out. No bottom-plate net then has a stub next to
-a summing-side stub. The slew logic (slew = nor(p2b, rst) and its inverse
-slewb) is split between the outer ends, the NOR gate in the P half and the
-inverter in the N half.
-
-The bus gives each net one met3 level, shared by nets whose spans do not
-meet. A vss track runs between two levels unless both carry only supplies,
-clocks, vcm or vtop, and every such shield is tied to the vss level by met2
-beyond both ends of the bus. The slew nets take the levels next to vss and
-vdd, far from the summing-node levels.
+Outward of the ringamp come its transmission gates and the slew logic. The
+top-plate switches are placed first, then the reset switch, then the
+bottom-plate switches, with the input and feedback port switches furthest
+out. No bottom-plate net then has a stub next to a summing-side stub. The
+switch that joins the other half's cross unit to this half's output is drawn
+in this half, so each output stays on its own side. The two bottom-plate
+shorts take the last place of both halves. Each is split into its nfet in
+one half and its pfet in the other, both drawn as two fingers with the gate
+stub 2 um off, so both nets of a short reach both ends alike. The slew logic
+(slew = nor(p2b, rst) and its inverse slewb) is split in the same way: one
+leg of the NOR gate and the inverter's nfet stand at the P end, the other
+leg and the inverter's pfet at the N end.
 
 .. image:: int1_layout.png
 
-2 Capacitor array
+2 Bus
+=====
+
+The bus gives each net one met3 level, shared by nets whose spans do not
+meet. The supplies and the slew nets take the lowest levels, far from the
+summing-node levels, and the other nets are placed from the centre line out,
+a net and its twin on one level. A shared net keeps the mirror image of its
+span clear on its level, so every level stays symmetric. A port of one half
+(vinp, outp and v2n on the P side) runs out to its own edge, where its pin
+is, and the shared ports run to both edges.
+
+Three twin pairs (cinbot, cfbbot and cross) reach both halves, so their
+spans meet and cannot share a level. Each such net is split at the centre
+line into a piece on its own side and a piece on the other, the two own-side
+pieces share one level and the two far pieces another, and the twins cross
+at the centre line, P on met2 and N on met4. Both nets of a pair then have
+the same stub lengths and the same neighbours, and only the crossover,
+about 2 um long, differs between them.
+
+A vss track runs between two levels unless both carry only supplies,
+clocks, vcm or vtop, and every such shield is tied to the vss level by met2
+beyond both ends of the bus.
+
+3 Capacitor array
 =================
 
 The array holds 10 rows of 12 unit cells inside a ring of dummies, 168 units
 of cap_mim_m3_1 at 7.75 um by 7.75 um, on a column pitch of 10.95 um. Each
 type takes groups of four places mirrored about the centre line and the
 centre row, with P and N alternating, so the P and N units of each type
-share one centroid. The odd units (one CA pair, own and cross) take the two
-centre rows. The units of each half are listed in the table below.
+share one centroid and every P unit has its N twin at the mirrored place in
+the same row. The odd units (one CA pair, own and cross) take the two centre
+rows. The units of each half are listed in the table below.
 
 ======================  =====  ==========  ============
 Capacitor               Units  Top plate   Bottom plate
@@ -79,97 +103,126 @@ met4, the met4 tracks for the bottom plates of the row below, a vss track on
 met3 and met4, the met3 tracks for the top plates of the row above and a vss
 track on met3. Within each part the tracks are grouped by half and by plate
 side (the load's outp counts as a bottom-plate net), with a vss track
-between two groups. Top-plate tracks run left to met4 spines and
-bottom-plate tracks right to met3 spines, and each spine field holds a vss
-spine between two groups and one next to the array. Between two neighbouring
-units a vss strip runs on met3 from the row up to the channel's middle track
-and on met4 down to the middle track below. Each strip then crosses only
-tracks of the other layer. The 10.95 um pitch leaves 1.2 um from each
-bottom plate to the met3 strip, as capm.2b and capm.11 require.
+between two groups, and the nets of a group follow one fixed order. The
+dummies reach only the vss track next to their row.
 
-A unit's stubs still cross the tracks of the other half's groups that lie
-between the unit and its own track, and these crossings leave the summing
-nodes coupled to each other and to the other half's output (section 3).
+Every track runs out to the spine field of its own half, P to the left and
+N to the right. A P track and its N twin in one row are then mirror images
+and differ only in their height within the channel. A channel's lower rows
+place the P group where its upper rows place the N group, and the rows of
+the array's upper half are the mirror images of those of its lower half, so
+each net meets over the whole array the same neighbours as its twin.
 
-3 Results
+Each spine field holds, from the array out, the bottom-plate spines on met2,
+a vss spine, the top-plate spines on met4 and a vss spine. The top-plate
+tracks (met3) cross only met2 and met4 spines, and the bottom-plate tracks
+(met4) end before the first met4 spine. The load's outp has tracks on both
+layers and takes a met2 spine. The met3 shields span both fields and the
+met4 shields end on the inner vss spines. Between two neighbouring units a
+vss strip runs on met3 from the row up to the channel's middle track and on
+met4 down to the middle track below. Each strip then crosses only tracks of
+the other layer. The 10.95 um pitch leaves 1.2 um from each bottom plate to
+the met3 strip, as capm.2b and capm.11 require.
+
+4 Results
 =========
 
 The results are given in the table below. The size comes from ``make
-layout``, and the DRC, LVS and extraction rows from ``signoff run
-signoff/int1.toml --only drc,lvs,pex``.
+layout``, DRC and LVS from ``signoff run signoff/int1.toml --only drc,lvs``,
+and the wiring from the netlist that ``signoff extract signoff/int1.toml
+int1`` writes.
 
 ==========================  ==============================
 Item                        Result
 ==========================  ==============================
-Size                        209.9 um x 452.3 um, 94933 um2
+Size                        237.0 um x 435.5 um, 103196 um2
 DRC (KLayout and Magic)     no violation
-LVS                         108 devices and 20 ports match
-Extracted wiring            5002 fF, capacitance only
-Settling at tt, extracted   not measured on this layout
+LVS                         match
+Extracted wiring            4778 fF, capacitance only
 ==========================  ==============================
 
-The previous layout measured 259.6 um x 384.3 um (99745 um2) and 4088 fF of
-wiring. The wiring rose because of the vss shields, which add 68 fF to
-81 fF to each summing node and about 95 fF to each output, nearly all to
-vss.
+The previous layout (commit 75fd6d0), in which every top-plate track ran to
+left, measured 227.9 um x 451.1 um (102801 um2) and 5072 fF of wiring.
 
-The filter's gain at 200 kHz was measured once, with ``signoff sim
-signoff/filter.toml response --corner tt`` on commit 89131f4, in which the
-extracted int1 stands in the filter. That commit holds the array, bus and
-switch order described here but not yet the supply sources tied to the tap
-rows. It gave -2.897 dB (limit -3.5 dB to -2.5 dB), against -2.88 dB on the
-schematic in ``README.md``. The gain at 20 kHz (the function bench) was not
-run on either layout.
+``make balance`` extracts int1 and compares every P net with its N twin,
+both in total wiring capacitance and coupling by coupling, and fails when
+any of them differ by more than 2 fF. The totals are compared in the table
+below, for the previous layout and this one.
 
-The largest couplings between the halves are compared in the table below,
-each the sum of the Cw lines of one net pair in the netlist written by the
-same extraction. The "before" column is the layout of commit a358bad.
+========  ==================  ==================
+Twins     Previous, P / N     This layout, P / N
+========  ==================  ==================
+sum       699.0 / 688.8 fF    667.9 / 666.7 fF
+out       826.6 / 796.5 fF    757.1 / 756.4 fF
+top       120.6 / 143.0 fF    113.7 / 113.5 fF
+cintop    148.1 / 161.0 fF    142.9 / 143.2 fF
+cinbot    179.6 / 171.5 fF    179.9 / 179.3 fF
+cfbtop    145.7 / 164.2 fF    139.2 / 139.0 fF
+cfbbot    178.5 / 138.2 fF    172.4 / 172.2 fF
+own       124.6 / 78.6 fF     90.4 / 91.2 fF
+cross     133.6 / 86.7 fF     110.9 / 110.1 fF
+x1        15.9 / 16.3 fF      16.3 / 16.3 fF
+xps       12.4 / 12.8 fF      12.8 / 12.8 fF
+xns       12.4 / 13.7 fF      13.7 / 13.7 fF
+========  ==================  ==================
 
-=================  ========  =======
-Net pair           Before    After
-=================  ========  =======
-outn, outp         73.0 fF   5.2 fF
-sump, sumn         47.6 fF   5.0 fF
-outn, sump         31.6 fF   1.2 fF
-outp, sumn         28.4 fF   1.4 fF
-cfbbotp, cinbotn   14.0 fF   0.7 fF
-v2p, vinn          13.8 fF   0.1 fF
-cinbotp, outn      13.8 fF   1.0 fF
-outp, vinn         13.5 fF   0.2 fF
-cintopp, outn      12.8 fF   0.3 fF
-cfbtopp, cintopn   12.5 fF   0.5 fF
-cfbtopp, topn      11.6 fF   0.4 fF
-cfbbotp, cintopn   11.2 fF   0.2 fF
-cfbbotp, topn      9.9 fF    0.1 fF
-crossp, sumn       9.5 fF    0.3 fF
-=================  ========  =======
+The largest remaining difference is 1.16 fF, on the summing nodes, and the
+largest difference of one coupling is 0.99 fF (sump and sumn to vss). The
+ringamps' inner nets agree to 0.01 fF, and xns to xps couples 1.46 fF in
+both halves, against 0.14 fF and 1.46 fF before.
 
-Every other pair of a node of one half and a top-plate or summing node of
-the other half is under 1 fF, and so is every pair of a bottom-plate net and
-a top-plate net of another capacitor. The pairs of a switch's own terminals
-(cfbbotp and v2n 10.6 fF, crossn and outp 6.5 fF) lie across that switch
-and are left out of the table.
+With no mismatch and the inputs shorted at 0.9 V, the filter with the
+extracted int1 reads the output offsets in the table below
+(``signoff sim signoff/filter.toml offset_systematic --corner CORNER``).
+
+=======  ========  ===========
+Corner   Previous  This layout
+=======  ========  ===========
+ff_hot   -6.07 mV  -0.020 mV
+tt       -3.37 mV  -0.006 mV
+=======  ========  ===========
+
+The largest couplings between the halves are given in the table below, each
+the sum of the Cw lines of one net pair in the extracted netlist.
+
+=================  ========  ===========
+Net pair           Previous  This layout
+=================  ========  ===========
+outn, outp         5.2 fF    3.6 fF
+sump, sumn         4.9 fF    3.7 fF
+outn, sump         1.3 fF    0.4 fF
+outp, sumn         1.5 fF    0.4 fF
+cinbotp, outn      1.1 fF    0.7 fF
+crossp, sumn       0.6 fF    0.6 fF
+cfbtopp, cintopn   0.7 fF    0.3 fF
+=================  ========  ===========
+
+The pairs of a switch's own terminals are left out of the table: cinbotp
+and cinbotn (15.5 fF) and cfbbotp and cfbbotn (14.2 fF) across the shorts,
+crossp and outn (11.1 fF) across a cross switch, and cfbbotp and v2n
+(8.5 fF) across a feedback switch. The bottom plates are driven or shorted
+whenever the top plates are joined to the summing nodes, so these couplings
+move no charge into the integration.
 
 The extracted wiring capacitance of the ringamp's inner nets is given in the
-table below (P half, total to all other nets, from the same extraction). The
-N half is within 1.2 fF of it.
+table below (P half, total to all other nets). The N half is the same to
+0.01 fF.
 
-============  ========  =======
-Net           Before    After
-============  ========  =======
-x1            21.2 fF   18.0 fF
-xp            9.5 fF    8.9 fF
-xn            10.5 fF   9.4 fF
-xps           12.8 fF   11.8 fF
-xns           13.2 fF   11.9 fF
-sp            9.2 fF    6.5 fF
-sn            4.9 fF    5.4 fF
-============  ========  =======
+============  =======
+Net           Wiring
+============  =======
+x1            16.3 fF
+xp            10.4 fF
+xn            9.6 fF
+xps           12.8 fF
+xns           13.7 fF
+sp            6.8 fF
+sn            5.6 fF
+============  =======
 
-Of the 18.0 fF on x1, 5.3 fF goes to vss, 5.1 fF to the summing node and
-3.0 fF to vdd. The resistor string's nets (xp, xn, xns and xps) stay at
-9 fF to 13 fF. Their lower ends are reached by met2 runs up to 41 um long
-(xp, from the 24 um resistor), but taking those runs up on met4 or doubling
-the resistor pitch moved each of these nets by under 1.5 fF in the same
-extraction, so neither was kept. None of these nets is yet below the 4 fF
-(8 fF for x1) targeted for them.
+Of the 16.3 fF on x1, 5.1 fF goes to vss, 4.8 fF to the summing node and
+3.4 fF to vdd. The
+resistor string's nets (xp, xn, xns and xps) stay at 9 fF to 14 fF. Their
+lower ends are reached by met2 runs up to 41 um long (xp, from the 24 um
+resistor). None of these nets is yet below the 4 fF (8 fF for x1) targeted
+for them.

@@ -85,19 +85,23 @@ RINGAMP_RESISTORS = [
     (LOAD_LENGTH,    "xns", "vss"),
 ]
 
-# slew logic at the outer end of each half
+# Slew logic at the outer end of each half. The NOR's two legs are split one
+# to a half, and the inverter's nfet and pfet too, so every slew net reaches
+# both ends alike.
 LOGIC_COLUMNS = {
     "p": [(("nfet", NOR_NFET, "slew", "p2b", "vss"), ("pfet", NOR_PFET, "slewm", "p2b", "vdd")),
-          (("nfet", NOR_NFET, "slew", "rst", "vss"), ("pfet", NOR_PFET, "slew", "rst", "slewm"))],
-    "n": [(("nfet", NOT_NFET, "slewb", "slew", "vss"),
-           ("pfet", NOT_PFET, "slewb", "slew", "vdd"))],
+          (("nfet", NOT_NFET, "slewb", "slew", "vss"), None)],
+    "n": [(("nfet", NOR_NFET, "slew", "rst", "vss"), ("pfet", NOR_PFET, "slew", "rst", "slewm")),
+          (None, ("pfet", NOT_PFET, "slewb", "slew", "vdd"))],
 }
 
 # Transmission gates of one half: a, b, on, onb. {h} is the half, {o} the
 # other one. The top-plate switches sit next to the ringamp, the reset
 # switch between them and the bottom-plate switches, and the ports' switches
 # furthest out, so no bottom-plate net of one half runs beside a summing-side
-# net. The two bottom-plate shorts are split, one to each half, at the end.
+# net. The switch from the other half's cross unit to this half's output is
+# drawn here, so that outp and outn stay on their own sides and share one
+# bus level.
 TGATES = [
     ("top{h}",    "sum{h}",   "p2",  "p2b"),
     ("top{h}",    "vtop",     "p1",  "p1b"),
@@ -107,18 +111,39 @@ TGATES = [
     ("cfbtop{h}", "vtop",     "p1",  "p1b"),
     ("sum{h}",    "out{h}",   "rst", "rstb"),
     ("own{h}",    "out{h}",   "p2d", "p2db"),
-    ("cross{h}",  "out{o}",   "p2d", "p2db"),
+    ("cross{o}",  "out{h}",   "p2d", "p2db"),
     ("own{h}",    "vcm",      "p1d", "p1db"),
     ("cross{h}",  "vcm",      "p1d", "p1db"),
     ("cinbot{h}", "vin{h}",   "p1d", "p1db"),
     ("cfbbot{h}", "v2{o}",    "p1d", "p1db"),
 ]
-SHORTS = {"p": ("cinbotp", "cinbotn", "p2d", "p2db"),
-          "n": ("cfbbotp", "cfbbotn", "p2d", "p2db")}
+
+# The two bottom-plate shorts take the last place of both halves, each
+# split into its nfet in one half and its pfet in the other, so that both
+# nets of a short run out to both ends. Each entry is source, drain, gate.
+# Their gate stubs stand further off, because the drain next to a gate stub
+# is a different net in the two halves.
+SHORT_GATE_GAP = 2.0
+SHORTS = {"p": (("cinbotp", "cinbotn", "p2d"), ("cfbbotp", "cfbbotn", "p2db")),
+          "n": (("cfbbotn", "cfbbotp", "p2d"), ("cinbotn", "cinbotp", "p2db"))}
 
 PORTS = ["vinp", "vinn", "v2p", "v2n", "outp", "outn", "vcm", "vtop",
          "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db",
          "rst", "rstb", "vdd", "vss"]
+
+# A port of one half runs out to that half's edge, the shared ports to both
+PORT_SIDES = {"vinp": -1, "outp": -1, "v2n": -1, "vinn": 1, "outn": 1, "v2p": 1}
+
+# nets drawn once a half, named by their base and p or n
+HALF_BASES = {"sum", "out", "top", "cintop", "cinbot", "cfbtop", "cfbbot", "own", "cross",
+              "vin", "v2", "x1", "xn", "xp", "xns", "xps", "sn", "sp"}
+
+
+def twin(net):
+    name, at, piece = net.partition("@")
+    if name[:-1] in HALF_BASES and name[-1] in "pn":
+        return name[:-1] + ("n" if name[-1] == "p" else "p") + at + piece
+    return net
 
 # ----------------------------------------------------------------------------
 # Layers
@@ -229,22 +254,48 @@ def reaches(points):
     return reach
 
 
+def distance(span):
+    low, high = span
+    return 0.0 if low <= centre <= high else min(abs(low - centre), abs(high - centre))
+
+
+def mirrored(span):
+    low, high = span
+    return (2 * centre - high, 2 * centre - low)
+
+
 def pack(reach, first=()):
-    """Track level for each net, shared by nets whose spans do not meet.
-    Nets in first take the lowest levels, in that order."""
+    """Track level for each net, shared by nets whose spans do not meet. Nets
+    in first take the lowest levels, in that order, and the rest are placed
+    from the centre line out. A net and its twin take one level, and a shared
+    net keeps the mirror of its span clear, so the levels stay symmetric."""
     tracks = []
     level = {}
-    rest = sorted((n for n in reach if n not in first), key=lambda n: reach[n][0])
+
+    def fits(spans, taken):
+        return all(high + 1.0 < other_low or other_high + 1.0 < low
+                   for low, high in spans for other_low, other_high in taken)
+
+    rest = sorted((n for n in reach if n not in first),
+                  key=lambda n: (distance(reach[n]), min(n, twin(n))))
     for net in [n for n in first if n in reach] + rest:
-        low, high = reach[net]
-        for i, right in enumerate(tracks):
-            if right + 1.0 < low:
-                tracks[i] = high
-                level[net] = i
+        if net in level:
+            continue
+        members = [net, twin(net)]
+        if twin(net) == net or twin(net) not in reach or not fits([reach[net]], [reach[twin(net)]]):
+            members = [net]
+        spans = [reach[m] for m in members]
+        if len(members) == 1:
+            spans.append(mirrored(reach[net]))
+        for i, taken in enumerate(tracks):
+            if fits(spans, taken):
                 break
         else:
-            level[net] = len(tracks)
-            tracks.append(high)
+            i = len(tracks)
+            tracks.append([])
+        tracks[i] += spans
+        for member in members:
+            level[member] = i
     return level, len(tracks)
 
 
@@ -273,7 +324,7 @@ def contacts_along(y0, length, pitch=0.5, margin=0.06):
     return [first + k * pitch for k in range(count)]
 
 
-def mosfet_stubs(x_source, kind, l, drain, gate, source, fingers=1):
+def mosfet_stubs(x_source, kind, l, drain, gate, source, fingers=1, gate_gap=0.6):
     """Columns, stubs as (x, net) and the columns tied to the tap row."""
     upper = kind.startswith("p")
     # short gates get wider contact spacing to keep met1 columns 0.14 apart
@@ -286,20 +337,20 @@ def mosfet_stubs(x_source, kind, l, drain, gate, source, fingers=1):
     tied = [x for k, x in enumerate(columns)
             if k % 2 == 0 and source == supply and x + 0.5 <= x_gate_centre]
     points = [(x, drain if k % 2 else source) for k, x in enumerate(columns) if x not in tied]
-    points.append((columns[-1] + 0.6, gate))
+    points.append((columns[-1] + gate_gap, gate))
     return columns, points, tied
 
 
-def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1):
+def mosfet(half, x_source, kind, w, l, drain, gate, source, fingers=1, gate_gap=0.6):
     """Vertical gates, source on the inner side, fingers sharing source and
     drain columns. Returns the outer edge."""
     upper = kind.startswith("p")
     y0 = PFET_Y if upper else NFET_Y
     gap = max(0.15, (0.46 - l) / 2)
-    columns, points, tied = mosfet_stubs(x_source, kind, l, drain, gate, source, fingers)
+    columns, points, tied = mosfet_stubs(x_source, kind, l, drain, gate, source, fingers, gate_gap)
     x_gate = columns[-2] + gap
     x_drain = columns[-1]
-    x_gate_stub = x_drain + 0.6
+    x_gate_stub = x_drain + gate_gap
 
     half.box("diff", x_source - 0.17, y0, x_drain + 0.17, y0 + w)
     implant = "psdm" if upper else "nsdm"
@@ -452,11 +503,16 @@ def draw_half(half, name):
     x, bottom = draw_ringamp(half, 0.8, net)
     x += 1.0
 
-    # transmission gates
-    gates = [tuple(net(t) for t in gate) for gate in TGATES] + [SHORTS[name]]
-    for a, b, on, onb in gates:
-        x_pfet = mosfet(half, x, "nfetlvt", *TGATE_NFET, b, on, a) + 0.77
-        x = mosfet(half, x_pfet, "pfetlvt", *TGATE_PFET, b, onb, a) + 1.0
+    # transmission gates, then the halves of the two shorts
+    gates = [tuple(net(t) for t in gate) for gate in TGATES]
+    gates = [((a, b, on), (a, b, onb)) for a, b, on, onb in gates] + [SHORTS[name]]
+    for k, ((source, drain, on), (pfet_source, pfet_drain, onb)) in enumerate(gates):
+        short = k == len(TGATES)
+        fingers = 2 if short else 1
+        gap = SHORT_GATE_GAP if short else 0.6
+        (wn, ln), (wp, lp) = TGATE_NFET, TGATE_PFET
+        x_pfet = mosfet(half, x, "nfetlvt", wn / fingers, ln, drain, on, source, fingers, gap) + 0.77
+        x = mosfet(half, x_pfet, "pfetlvt", wp / fingers, lp, pfet_drain, onb, pfet_source, fingers, gap) + 1.0
 
     # slew logic
     x = draw_columns(half, x + 1.0, LOGIC_COLUMNS[name], net)
@@ -470,9 +526,9 @@ def draw_taps(x1, x2):
     box("nsdm", x1 - 0.125, NTAP_Y - 0.125, x2 + 0.125, NTAP_Y + 0.725)
     box("nwell", x1 - 0.4, NWELL_Y, x2 + 0.4, NWELL_TOP)
     for y in (PTAP_Y + 0.3, NTAP_Y + 0.3):
-        count = int((x2 - x1 - 0.4) / 0.5) + 1
+        count = int((x2 - x1 - 0.8) / 0.5) + 1
         for k in range(count):
-            xc = x1 + 0.2 + 0.085 + k * 0.5
+            xc = (x1 + x2) / 2 + (k - (count - 1) / 2) * 0.5
             square("licon", xc, y, 0.17)
             square("mcon", xc, y, 0.17)
         box("li", x1 + 0.1, y - 0.165, x2 - 0.1, y + 0.165)
@@ -510,11 +566,23 @@ def group(net):
     return (net[-1], "top" if net[:-1] in TOP_PLATES else "bottom")
 
 
+# a net's place within its group of tracks or spines, the same in both halves
+PLATE_ORDER = ["out", "sum", "cintop", "cfbtop", "top", "cinbot", "cfbbot", "own", "cross"]
+
+
+def plate_order(nets):
+    return sorted(nets, key=lambda net: PLATE_ORDER.index(net[:-1]))
+
+
+def swapped(groups):
+    return [("n" if half == "p" else "p", side) for half, side in groups]
+
+
 def shielded(nets, groups):
     """Nets in the given group order, vss between groups."""
     ordered = []
     for wanted in groups:
-        members = [n for n in nets if group(n) == wanted]
+        members = plate_order(n for n in nets if group(n) == wanted)
         if members and ordered:
             ordered.append("vss")
         ordered += members
@@ -580,8 +648,8 @@ def draw_unit(x, y):
 def draw_array(centre, y_base):
     """Rows from the top. Between two rows runs a channel: met4 tracks for the
     bottom plates of the row below, a vss track on met3 and met4, then met3
-    tracks for the top plates of the row above. Top plate tracks run left to
-    met4 spines, bottom plate tracks right to met3 spines."""
+    tracks for the top plates of the row above. Every track runs out to its
+    own half's spine field, P to the left and N to the right."""
     grid, halves = array_plan()
     rows, columns = len(grid), len(grid[0])
     x_left = centre - ((columns - 1) * CAP_PITCH_X + UNIT_SIDE) / 2
@@ -593,28 +661,38 @@ def draw_array(centre, y_base):
     def order(values):
         return sorted(set(values), key=values.index)
 
+    # Spine fields, from the array out: bottom-plate spines on met2, a vss
+    # spine, top-plate spines on met4 and a vss spine. Top-plate tracks on
+    # met3 then cross only met2 and met4 spines, bottom-plate tracks on met4
+    # end before the first met4 spine, and the load's outp, which has tracks
+    # on both layers, takes a met2 spine.
+    every = order([n for row in nets for pair in row for n in pair if n != "vss"])
+    spine = {}
+    shield_x = {}
+    for half, sign, edge in (("p", -1, x_left), ("n", 1, x_right)):
+        mine = [n for n in every if group(n)[0] == half]
+        bottoms = plate_order(n for n in mine if group(n)[1] == "bottom")
+        tops = plate_order(n for n in mine if group(n)[1] == "top")
+        places = [(n, "met2") for n in bottoms] + [("vss", "met4")] + [(n, "met4") for n in tops]
+        places.append(("vss", "met4"))
+        for i, (net, layer) in enumerate(places):
+            x = edge + sign * (2.2 + i * 1.2)
+            if net == "vss":
+                shield_x.setdefault(half, []).append(x)
+            else:
+                spine[net] = (x, layer)
+    inner = {half: xs[0] for half, xs in shield_x.items()}
+    outer = {half: xs[-1] for half, xs in shield_x.items()}
+
+    # Channel plan from the bottom up: channel k lies below row k - 1. The
+    # rows of the upper half put their P tracks where the lower half puts
+    # its N tracks, so each net meets the same neighbours as its twin.
     bottom_groups = [("n", "bottom"), ("p", "bottom")]
     top_groups = [("p", "bottom"), ("p", "top"), ("n", "top"), ("n", "bottom")]
-
-    # spines, a vss spine first and between groups
-    top_nets = order([n[0] for row in nets for n in row if n[0] != "vss"])
-    bottom_nets = order([n[1] for row in nets for n in row if n[1] != "vss"])
-    left = ["vss"] + shielded(top_nets, top_groups)
-    right = ["vss"] + shielded(bottom_nets, [("p", "bottom"), ("n", "bottom")])
-    spine_left = {}
-    spine_right = {}
-    for i, net in enumerate(left):
-        spine_left.setdefault(net, []).append(x_left - 2.0 - i * 1.2)
-    for i, net in enumerate(right):
-        spine_right.setdefault(net, []).append(x_right + 2.2 + i * 1.2)
-    field_left = min(spine_left["vss"] + [x for xs in spine_left.values() for x in xs]) - 0.3
-    field_right = max(x for xs in spine_right.values() for x in xs) + 0.3
-
-    # channel plan from the bottom up: channel k lies below row k - 1
     y = y_base
     row_y = {}
     divider_y = {}
-    tracks = []                        # (net, y, layer, row)
+    tracks = []                        # (net, y, layer, row of its stubs)
     for k in range(rows, -1, -1):
         if k < rows:
             row_y[k] = y
@@ -626,10 +704,14 @@ def draw_array(centre, y_base):
                                            (tops, top_groups, "met3", k - 1)):
             if not values:
                 continue
-            # vss at the edge next to the row, so no track faces the plates
-            entries = shielded([n for n in values if n != "vss"], groups)
-            entries = ["vss"] + entries if layer == "met4" else entries + ["vss"]
-            zones.append([(net, layer, row) for net in entries])
+            if 2 * row >= rows:
+                groups = swapped(groups)
+            # vss at the edge next to the row, so no track faces the plates;
+            # the dummies' stubs reach that one alone
+            members = shielded([n for n in values if n != "vss"], groups)
+            entries = [(n, None if n == "vss" else row) for n in members]
+            entries = [("vss", row)] + entries if layer == "met4" else entries + [("vss", row)]
+            zones.append([(net, layer, stub_row) for net, stub_row in entries])
         if len(zones) == 2:
             zones.insert(1, [("vss", "both", None)])
         cursor = y + 1.6 if k < rows else y + 1.0
@@ -656,7 +738,7 @@ def draw_array(centre, y_base):
             box("met4", x - 0.2, divider_y[r + 1] - 0.2, x + 0.2, row_y[r] + UNIT_SIDE + 0.2)
 
     # tracks and their stubs
-    spans = {}
+    reach = {}
     for net, yc, layer, r in tracks:
         cells = []
         if r is not None:
@@ -670,61 +752,111 @@ def draw_array(centre, y_base):
             square("via3", xc[c], yc, 0.2)
         half_width = TRACK_WIDTH / 2
         if net == "vss":
-            # shields span the array and the spine field on their own side
+            # met3 shields span both fields, met4 shields end on the inner
+            # vss spines, short of the met4 top-plate spines
             if layer in ("met3", "both"):
-                box("met3", field_left, yc - half_width, x_right + 0.5, yc + half_width)
-                for x in spine_left["vss"]:
+                box("met3", outer["p"] - 0.3, yc - half_width, outer["n"] + 0.3, yc + half_width)
+                for x in shield_x["p"] + shield_x["n"]:
                     square("via3", x, yc, 0.2)
             if layer in ("met4", "both"):
-                box("met4", x_left - 0.5, yc - half_width, field_right, yc + half_width)
-                for x in spine_right["vss"]:
-                    square("via3", x, yc, 0.2)
+                box("met4", inner["p"] - 0.3, yc - half_width, inner["n"] + 0.3, yc + half_width)
             continue
-        if layer == "met3":
-            x = spine_left[net][0]
-            box("met3", x - 0.3, yc - half_width, xc[max(cells)] + 0.3, yc + half_width)
-            square("via3", x, yc, 0.2)
-            spans.setdefault(("left", net, x), []).append(yc)
+        x, spine_layer = spine[net]
+        if group(net)[0] == "p":
+            box(layer, x - 0.3, yc - half_width, xc[max(cells)] + 0.3, yc + half_width)
         else:
-            x = spine_right[net][0]
-            box("met4", xc[min(cells)] - 0.3, yc - half_width, x + 0.3, yc + half_width)
+            box(layer, xc[min(cells)] - 0.3, yc - half_width, x + 0.3, yc + half_width)
+        if spine_layer == "met2":
+            square("via2", x, yc, 0.2)
+            if layer == "met4":
+                square("met3", x, yc, 0.5)
+                square("via3", x, yc, 0.2)
+        else:
             square("via3", x, yc, 0.2)
-            spans.setdefault(("right", net, x), []).append(yc)
-    for side, spines in (("left", spine_left), ("right", spine_right)):
-        for x in spines["vss"]:
-            spans[(side, "vss", x)] = [y_array_top - 1.5]
+        reach.setdefault(net, []).append(yc)
 
-    # spines down to just above the array's base, then to the bus as met4
-    for (side, net, x), ys in spans.items():
-        if side == "left":
-            box("met4", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
-        else:
-            box("met3", x - 0.3, y_base - 1.0, x + 0.3, max(ys) + 0.3)
+    # spines down to just above the array's base, then to the bus as met4,
+    # each as high as its own or its twin's highest track
+    for net, (x, layer) in spine.items():
+        y_top = max(reach[net] + reach.get(twin(net), [])) + 0.3
+        box(layer, x - 0.3, y_base - 1.0, x + 0.3, y_top)
+        if layer == "met2":
+            square("via2", x, y_base - 0.7, 0.2)
+            square("met3", x, y_base - 0.7, 0.5)
             square("via3", x, y_base - 0.7, 0.2)
             box("met4", x - 0.3, y_base - 1.0, x + 0.3, y_base - 0.4)
         drops.append((net, x, y_base - 0.7))
-    return field_left, y_base - 1.0, field_right, y_array_top
+    for x in shield_x["p"] + shield_x["n"]:
+        box("met4", x - 0.3, y_base - 1.0, x + 0.3, y_array_top - 1.2)
+        drops.append(("vss", x, y_base - 0.7))
+    return outer["p"] - 0.3, y_base - 1.0, outer["n"] + 0.3, y_array_top
 
 
 # ----------------------------------------------------------------------------
 # Bus
 # ----------------------------------------------------------------------------
 
+# A net whose bus span meets its twin's (both reach the other half) is split
+# at the centre line into a piece on its own side and one on the other. The
+# two own-side pieces share a level, and so do the two far pieces, and the
+# twins cross at the centre line: P on met2 below, N on met4 above.
+CROSSOVER_X     = 0.6
+CROSSOVER_PITCH = 1.2
+
+
+def crossing_twins(reach):
+    found = []
+    for net in sorted(reach):
+        other = twin(net)
+        if other != net and net.endswith("p") and other in reach:
+            (low, high), (other_low, other_high) = reach[net], reach[other]
+            if low < other_high + 1.0 and other_low < high + 1.0:
+                found.append(net)
+    return found
+
+
+def own_sign(net):
+    return -1 if net.partition("@")[0].endswith("p") else 1
+
+
+def piece(net, x, crossing):
+    """Bus key of a stub of net at x."""
+    if net not in crossing and twin(net) not in crossing:
+        return net
+    return net + ("@own" if (x - centre) * own_sign(net) > 0 else "@far")
+
+
+def crossover_x(crossing, net):
+    p_net = net if net in crossing else twin(net)
+    return CROSSOVER_X + CROSSOVER_PITCH * crossing.index(p_net)
+
+
 def bus_levels():
-    """One met3 track level for each net, shared by nets whose spans do not meet."""
+    """One met3 track level for each net, shared by nets whose spans do not
+    meet. Returns the spans, levels, level count and the twisted P nets."""
     reach = reaches(stubs + drops)
     for net in PORTS:
         low, high = reach[net]
-        reach[net] = (min(low, x_min), high)
+        side = PORT_SIDES.get(net, 0)
+        reach[net] = (x_min if side <= 0 else low, x_max if side >= 0 else high)
+
+    crossing = crossing_twins(reach)
+    for net in crossing + [twin(n) for n in crossing]:
+        del reach[net]
+        sign = own_sign(net)
+        gap = crossover_x(crossing, net)
+        for name, x_piece in ((net + "@own", centre + sign * gap), (net + "@far", centre - sign * gap)):
+            xs = [x for n, x, _ in stubs + drops if n == net and piece(n, x, crossing) == name]
+            reach[name] = (min(xs + [x_piece]), max(xs + [x_piece]))
     level, count = pack(reach, BUS_FIRST)
-    return reach, level, count
+    return reach, level, count, crossing
 
 
 def bus_heights():
     """Height of each level, with a vss shield between two levels unless both
     carry only supplies, clocks and references. Returns the shields' heights
     and the top of the bus."""
-    _, level, count = bus_levels()
+    _, level, count, _ = bus_levels()
     quiet = [all(net in QUIET for net, at in level.items() if at == i) for i in range(count)]
     heights = []
     shields = []
@@ -739,22 +871,42 @@ def bus_heights():
 
 
 def draw_bus():
-    reach, level, _ = bus_levels()
+    reach, level, _, crossing = bus_levels()
     heights, shields, _ = bus_heights()
     for net, (low, high) in reach.items():
         y = heights[level[net]]
         box("met3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
         if net in PORTS:
-            box("met3pin", low - 0.3, y - TRACK_WIDTH / 2, low + 0.5, y + TRACK_WIDTH / 2)
-            top.shapes(index["met3label"]).insert(db.Text(net, db.Trans(nm(low + 0.1), nm(y))))
+            end = high + 0.3 - 0.8 if PORT_SIDES.get(net, 0) > 0 else low - 0.3
+            box("met3pin", end, y - TRACK_WIDTH / 2, end + 0.8, y + TRACK_WIDTH / 2)
+            top.shapes(index["met3label"]).insert(db.Text(net, db.Trans(nm(end + 0.4), nm(y))))
     for net, x, y_from in stubs:
-        y = heights[level[net]]
+        y = heights[level[piece(net, x, crossing)]]
         box("met2", x - STUB_WIDTH / 2, y_from - 0.16, x + STUB_WIDTH / 2, y + 0.2)
         square("via2", x, y, 0.2)
     for net, x, y_from in drops:
-        y = heights[level[net]]
+        y = heights[level[piece(net, x, crossing)]]
         box("met4", x - 0.3, y - 0.2, x + 0.3, y_from + 0.3)
         square("via3", x, y, 0.2)
+
+    # crossovers of the twisted twins, whose level spans must not nest
+    spans = []
+    for net in crossing:
+        y_own, y_far = (heights[level[net + at]] for at in ("@own", "@far"))
+        assert level[net + "@own"] == level[twin(net) + "@own"], net
+        low, high = min(y_own, y_far), max(y_own, y_far)
+        assert all(high < other_low or other_high < low for other_low, other_high in spans), net
+        spans.append((low, high))
+        x = centre + crossover_x(crossing, net)
+        x_mirror = 2 * centre - x
+        square("via2", x_mirror, y_own, 0.2)
+        box("met2", x_mirror - 0.2, y_own - STUB_WIDTH / 2, x + 0.2, y_own + STUB_WIDTH / 2)
+        box("met2", x - STUB_WIDTH / 2, low - 0.2, x + STUB_WIDTH / 2, high + 0.2)
+        square("via2", x, y_far, 0.2)
+        square("via3", x, y_own, 0.2)
+        box("met4", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        box("met4", x_mirror - 0.2, y_far - 0.2, x + 0.2, y_far + 0.2)
+        square("via3", x_mirror, y_far, 0.2)
 
     # shields, tied to the vss track by met2 beyond both ends
     y_vss = heights[level["vss"]]
@@ -804,9 +956,9 @@ def plot(path):
 # ----------------------------------------------------------------------------
 
 centre = 0.0
-right_end, _ = draw_half(Half(centre, +1), "n")
 left_end, _ = draw_half(Half(centre, -1), "p")
-x_min, x_max = centre - left_end, centre + right_end
+right_end, _ = draw_half(Half(centre, +1), "n")
+x_min, x_max = centre - max(left_end, right_end), centre + max(left_end, right_end)
 draw_taps(x_min, x_max)
 draw_local()
 

@@ -541,3 +541,59 @@ def test_post_int1_settling_late_reads_over_limit(tmp_path):
     found = figures(done.stdout)
     assert found["settle_ns"] > 40
     assert found["error_at_phase_end_mv"] == pytest.approx(2.0, rel=0.03)
+
+
+def offset_table(folder, offset, drift=0.0, end=8.2e-6):
+    """An offset bench's held outputs: offset volts between the halves, and a
+    ramp of drift volts per microsecond on top, held once a period."""
+    time = np.arange(0, end, 1e-9)
+    track = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    latched = np.floor(time / PERIOD) * PERIOD
+    difference = offset + drift * latched / 1e-6
+    return write_table(folder / "offset_systematic.txt",
+                       ["time", "v(heldp)", "v(heldn)", "v(xadcp.track)"],
+                       [time, 0.9 + difference / 2, 0.9 - difference / 2, track])
+
+
+@pytest.mark.parametrize("offset", [3.37e-3, -0.4e-3])
+def test_post_offset_systematic_sign_and_size(tmp_path, offset):
+    offset_table(tmp_path, offset)
+    done = run_post("offset_systematic", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["vos_diff_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    assert found["drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_offset_systematic_small_drift_is_averaged(tmp_path):
+    # 0.02 mV/us: the window's halves differ by 0.02 mV, inside the 0.033 mV
+    # allowed, and its mean is the value latched at 6.95 us
+    offset_table(tmp_path, 0.5e-3, drift=0.02e-3)
+    done = run_post("offset_systematic", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["vos_diff_mv"] == pytest.approx(0.5 + 0.02 * 6.95, abs=1e-3)
+    assert found["drift_mv"] == pytest.approx(0.02, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, drift", [(0.0, 0.1e-3), (0.0, -0.1e-3), (-6e-3, 0.2e-3)])
+def test_post_offset_systematic_unsettled_fails(tmp_path, offset, drift):
+    # 0.1 mV and 0.2 mV between the halves, against 0.034 mV and 0.11 mV allowed
+    offset_table(tmp_path, offset, drift=drift)
+    done = run_post("offset_systematic", tmp_path)
+    assert done.returncode != 0
+    assert "moves by" in done.stderr
+    assert done.stdout == ""
+
+
+def test_post_offset_systematic_short_run_fails(tmp_path):
+    offset_table(tmp_path, 1e-3, end=7.2e-6)
+    done = run_post("offset_systematic", tmp_path)
+    assert done.returncode != 0
+    assert "ADC samples" in done.stderr
+
+
+def test_post_offset_systematic_missing_table_fails(tmp_path):
+    done = run_post("offset_systematic", tmp_path)
+    assert done.returncode != 0
+    assert "no such table" in done.stderr
