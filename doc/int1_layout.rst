@@ -129,20 +129,23 @@ the met3 strip, as capm.2b and capm.11 require.
 
 The results are given in the table below. The size comes from ``make
 layout``, DRC and LVS from ``signoff run signoff/int1.toml --only drc,lvs``,
-and the wiring from the netlist that ``signoff extract signoff/int1.toml
-int1`` writes.
+the wiring from the netlist that ``signoff extract signoff/int1.toml int1``
+writes, and the settling time from ``signoff sim signoff/int1.toml
+int1_settling --corner ss_hot``.
 
 ==========================  ==============================
 Item                        Result
 ==========================  ==============================
 Size                        237.0 um x 435.5 um, 103196 um2
 DRC (KLayout and Magic)     no violation
-LVS                         match
+LVS                         128 devices, circuits match
 Extracted wiring            4778 fF, capacitance only
+Settling at ss_hot          35.1 ns (40 ns row)
 ==========================  ==============================
 
 The previous layout (commit 75fd6d0), in which every top-plate track ran to
-left, measured 227.9 um x 451.1 um (102801 um2) and 5072 fF of wiring.
+the left, measured 227.9 um x 451.1 um (102801 um2), had 5072 fF of wiring
+and settled in 36.4 ns at ss_hot.
 
 ``make balance`` extracts int1 and compares every P net with its N twin,
 both in total wiring capacitance and coupling by coupling, and fails when
