@@ -106,12 +106,14 @@ side (the load's outp counts as a bottom-plate net), with a vss track
 between two groups, and the nets of a group follow one fixed order. The
 dummies reach only the vss track next to their row.
 
-Every track runs out to the spine field of its own half, P to the left and
-N to the right. A P track and its N twin in one row are then mirror images
-and differ only in their height within the channel. A channel's lower rows
-place the P group where its upper rows place the N group, and the rows of
-the array's upper half are the mirror images of those of its lower half, so
-each net meets over the whole array the same neighbours as its twin.
+Every track runs out to the spine field of its own half, P to the left and N
+to the right. A P track and its N twin in one row are then mirror images and
+differ only in their height within the channel. The rows of the array's
+upper half put the N group where the rows of its lower half put the P group,
+and each upper row holds the units of a lower row in mirrored places, so
+over the whole array each net meets nearly the same neighbours as its twin.
+Without this swap the summing nodes differed by 16.7 fF, and with it they
+differ by 1.16 fF.
 
 Each spine field holds, from the array out, the bottom-plate spines on met2,
 a vss spine, the top-plate spines on met4 and a vss spine. The top-plate
