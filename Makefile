@@ -15,7 +15,7 @@ CM_BENCHES    := function_cm offset_cm
 CM_CORNERS    := ss_cold ff_hot
 CM_LEVELS     := 0.6 1.2
 
-.PHONY: crossings common_mode offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+.PHONY: crossings common_mode offset100 all build layout balance function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -69,6 +69,14 @@ model_check: build/model/filter_model_tb.vvp build/model/filter_model_run.vvp bu
 # int1's GDS and its plot doc/int1_layout.png; needs a Python with klayout
 layout:
 	$(KLAYOUT_PYTHON) layout/int1.py
+
+# int1's extraction and the P/N balance of its nets. The old netlist is
+# removed first, so a failed extraction fails here rather than checking a
+# stale one.
+balance: layout
+	rm -f build/extracted/int1.spice
+	$(SIGNOFF) extract signoff/int1.toml int1
+	$(PYTHON) benches/balance.py build/extracted/int1.spice
 
 # ----------------------------------------------------------------------------
 # Benches while designing
@@ -160,7 +168,7 @@ datasheet:
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build layout capacitors model_check signoff pending unit
+test: build layout capacitors model_check balance signoff pending unit
 
 # both configurations run even when the first fails
 signoff: build layout
