@@ -14,6 +14,7 @@ HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 CM_BENCHES    := function_cm offset_cm
 CM_CORNERS    := ss_cold ff_hot
 CM_LEVELS     := 0.6 1.2
+SWEEP_JOBS    ?= 4
 
 .PHONY: crossings common_mode offset100 all build layout balance function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
@@ -125,24 +126,19 @@ crossings: build layout
 	exit $$status
 
 # function and offset with the input common mode at each end of its range,
-# one run a case so that every case runs when one fails; the figures go to
-# build/common_mode/table.md
+# SWEEP_JOBS cases at a time, each on one core, so that every case runs when
+# one fails; the figures go to build/common_mode/table.md
 common_mode: build layout
 	rm -rf build/common_mode && mkdir -p build/common_mode
-	status=0; \
 	for bench in $(CM_BENCHES); do \
 	    for corner in $(CM_CORNERS); do \
-	        for level in $(CM_LEVELS); do \
-	            case=$$bench-$$corner-$$level; \
-	            $(SIGNOFF) sim sweeps/common_mode.toml $$bench -j 1 --corner $$corner \
-	                --at input_cm=$$level --out build/common_mode/$$case \
-	                > build/common_mode/$$case.log 2>&1 || status=1; \
-	            cat build/common_mode/$$case.log; \
-	        done; \
+	        for level in $(CM_LEVELS); do echo $$bench $$corner $$level; done; \
 	    done; \
-	done; \
-	$(PYTHON) sweeps/common_mode.py build/common_mode || status=1; \
-	exit $$status
+	done | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'case=$$0-$$1-$$2; \
+	    $(SIGNOFF) sim sweeps/common_mode.toml $$0 -j 1 --corner $$1 --at input_cm=$$2 \
+	        --out build/common_mode/$$case > build/common_mode/$$case.log 2>&1; \
+	    cat build/common_mode/$$case.log' || true
+	$(PYTHON) sweeps/common_mode.py build/common_mode
 
 # offset over 100 fixed-seed mismatch samples
 offset100: build layout

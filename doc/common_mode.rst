@@ -21,7 +21,8 @@ rows: a 1.2 Vpp differential tone at 20 kHz, and a shorted input. No row
 reads the offset variant, so it runs without mismatch and gives the
 systematic offset.
 
-Each case runs on its own, so a case that fails does not stop the others.
+Each case runs on its own core, four at a time unless SWEEP_JOBS says
+otherwise, so a case that fails does not stop the others.
 The target exits non-zero when any case gives no figures, and writes the
 figures to build/common_mode/table.md. One case can be run alone, for
 example ``make common_mode CM_BENCHES=offset_cm CM_CORNERS=ff_hot
