@@ -11,7 +11,9 @@ SIGNOFF := signoff
 CROSSINGS     := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
 HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 
-.PHONY: crossings offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+DUTY_CORNERS  := ss_cold_duty45 ss_cold_duty55 ss_hot_duty45 ss_hot_duty55
+
+.PHONY: crossings duty offset100 all build layout function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -110,6 +112,19 @@ crossings: build layout
 	done; \
 	$(SIGNOFF) sim sweeps/crossings.toml ringamp --corner $(HOT_CROSSINGS) \
 	    --out build/crossings/ringamp || status=1; \
+	exit $$status
+
+# The function and settling benches with the clock at 45 % and 55 % duty
+# (sweeps/duty.toml), each case in its own run so that a failure stops none
+# of the others.
+duty: build layout
+	status=0; \
+	for bench in function_duty settling_duty; do \
+	    for corner in $(DUTY_CORNERS); do \
+	        $(SIGNOFF) sim sweeps/duty.toml $$bench --corner $$corner \
+	            --out build/duty/$${bench}_$$corner || status=1; \
+	    done; \
+	done; \
 	exit $$status
 
 # offset over 100 fixed-seed mismatch samples

@@ -31,7 +31,7 @@ vrstb     rstb_source 0 pwl(0 0 1501n 0 1501.5n {vdd})
 rrstb     rstb_source rstb 50
 
 xclk      clk run p1 p1b p1d p1db p2 p2b p2d p2db sample vdd 0  clkgen
-xref      vcm vtop vdd 0  refgen
+xref      vcm vtop1 vtop2 vdd 0  refgen
 
 * ----------------------------------------------------------------------------
 * Inputs: the filter input and int2's outputs, through 2 kOhm
@@ -51,11 +51,11 @@ r2n       src2n v2n 2k
 * int1 and its next stage
 * ----------------------------------------------------------------------------
 
-xdut      vinp vinn v2p v2n v1p v1n vcm vtop
+xdut      vinp vinn v2p v2n v1p v1n vcm vtop1
 +         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0  int1
 
 * int2 whole, so its C12 branch and switches load v1 as in the filter
-xnext     v1p v1n v2outp v2outn vcm vtop
+xnext     v1p v1n v2outp v2outn vcm vtop2
 +         p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0  int2
 
 .include spice/ringamp.spice
@@ -77,7 +77,8 @@ cwp2db    p2db 0  100f
 cwv1p     v1p 0  30f
 cwv1n     v1n 0  30f
 cwvcm     vcm 0  50f
-cwvtop    vtop 0  50f
+cwvtop1   vtop1 0  50f
+cwvtop2   vtop2 0  50f
 
 .save v(clk) v(p2) v(v1p) v(v1n)
 

@@ -104,7 +104,7 @@ vshift1   out1 in1 0
 xamp1     in1 out1 on off vdd 0  ringamp {amp1}
 vshift2   out2 in2 0
 xamp2     in2 out2 on off vdd 0  ringamp {amp2}
-xref      vcm_ref vtop vdd 0  refgen
+xref      vcm_ref vtop1 vtop2 vdd 0  refgen
 xunit     unit_top unit_bottom  sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 vunit     unit_bottom 0 0
 runit     unit_top 0 1g
@@ -119,11 +119,13 @@ let trip1 = v(in1)
 let trip2 = v(in2)
 let unit_farad = @c.xunit.c1[capacitance]
 echo "unit_farad = $&unit_farad"
-let vtop = v(vtop)
+let vtop1 = v(vtop1)
+let vtop2 = v(vtop2)
 let vcm_ref = v(vcm_ref)
 echo "trip1 = $&trip1"
 echo "trip2 = $&trip2"
-echo "vtop = $&vtop"
+echo "vtop1 = $&vtop1"
+echo "vtop2 = $&vtop2"
 echo "vcm_ref = $&vcm_ref"
 set trip1 = "$&trip1"
 set trip2 = "$&trip2"
@@ -169,8 +171,15 @@ def static_transfer(folder, header, netlist, amps, unit, vdd):
             raise ModelError(f"static{net}.txt: the output does not sweep monotonically over 0.5 V")
         curves.append((output, summing, printed(log, f"reference{net}")))
     trips = [printed(log, "trip1"), printed(log, "trip2")]
-    references = {"vtop": printed(log, "vtop"), "vcm": printed(log, "vcm_ref")}
+    references = {"vtop1": printed(log, "vtop1"), "vtop2": printed(log, "vtop2"),
+                  "vcm": printed(log, "vcm_ref")}
     return curves, trips, references, printed(log, "unit_farad")
+
+
+def top_offsets(references, curves):
+    """Each integrator's top-plate reference less its own summing-node level
+    with the output at vcm."""
+    return [references[f"vtop{net}"] - curves[net - 1][2] for net in (1, 2)]
 
 
 def gain_table(curve, points=21):
@@ -598,7 +607,7 @@ def main():
 
     # block benches
     curves, trips, references, unit_farad = static_transfer(folder, header, netlist, amps, unit, vdd)
-    tops = [references["vtop"] - curve[2] for curve in curves]
+    tops = top_offsets(references, curves)
     reference = references["vcm"] - vdd / 2
     gains = [gain_table(curve) for curve in curves]
     residuals, hold = walks(folder, header, netlist, amps, unit, cells, loads, curves, trips, vdd)

@@ -213,11 +213,16 @@ def startup(folder):
                                     enable[0] + 0.3e-6, periods=5)
     common = (measure.sample(table.time, table["v(heldp)"], instants[-1])
               + measure.sample(table.time, table["v(heldn)"], instants[-1])) / 2
+
+    # vcm over the whole clock periods from ready to the end of the run,
+    # where the plates that switch onto it have reached their steady state
+    vcm = measure.average(table.time, table["v(xdut.vcm)"], PERIOD, ready[0])
     return {
         "settle_us": (settled_at - ramp_end) * 1e6,
         "ready_cycles": (ready[0] - enable[0]) / PERIOD,
         "dc_out_mv": final * 1e3,
         "cm_out_mv": (float(common[0]) - vdd / 2) * 1e3,
+        "vcm_mv": (vcm - vdd / 2) * 1e3,
         "idd_reset_ma": reset_current * 1e3,
     }
 

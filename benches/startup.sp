@@ -15,7 +15,7 @@ vsourcen  srcn 0 pwl(0 0 10u 0.75)
 
 .include benches/harness.inc
 
-.save v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) i(vsupply) v(xdut.rst)
+.save v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) i(vsupply) v(xdut.rst) v(xdut.vcm)
 
 .control
 set num_threads=1
@@ -23,6 +23,6 @@ set wr_singlescale
 set wr_vecnames
 tran 2n 26u
 let supply_current = -i(vsupply)
-wrdata startup.txt v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) supply_current v(xdut.rst)
+wrdata startup.txt v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) supply_current v(xdut.rst) v(xdut.vcm)
 .endc
 .end

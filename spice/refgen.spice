@@ -2,7 +2,7 @@
 * refgen.spice  common-mode and top-plate references
 * ============================================================================
 
-.subckt refgen vcm vtop vdd vss
+.subckt refgen vcm vtop1 vtop2 vdd vss
 
 * ----------------------------------------------------------------------------
 * vcm divider
@@ -19,19 +19,25 @@ xccmb  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xccmb2 vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ----------------------------------------------------------------------------
-* vtop replica
+* Top-plate replicas
 * ----------------------------------------------------------------------------
 
-* exact copy of int1's ringamp input stage and clamp, input tied to output
-xmn    vtop  vtop  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp    vtop  vtop  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmnc   vtop  vtop  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpc   vtop  vtop  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=3  l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Each integrator's own ringamp in unity feedback, slewing pair on as while
+* integrating. Its input then sits within (vdd/2 - vtop)/A of the level its
+* summing node takes with the output at vcm, under 0.1 mV at every corner,
+* where a replica of the input inverter alone missed by 3 mV to 60 mV. The
+* parameters must stay those of int1.spice and integrator.spice.
+xrep1  vtop1 vtop1 vdd vss vdd vss  ringamp wn1=16 ln1=2
+xrep2  vtop2 vtop2 vdd vss vdd vss  ringamp wp1=16 lp1=1
 
-* decoupling, 4 pF
-xctp1  vtop  vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xctp2  vtop  vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xctp3  vtop  vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xctp4  vtop  vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 4 pF each, the ringamp's output pole, with no ringing at any corner
+xct1a  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct1b  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct1c  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct1d  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct2a  vtop2 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct2b  vtop2 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct2c  vtop2 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xct2d  vtop2 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .ends refgen

@@ -541,3 +541,41 @@ def test_post_int1_settling_late_reads_over_limit(tmp_path):
     found = figures(done.stdout)
     assert found["settle_ns"] > 40
     assert found["error_at_phase_end_mv"] == pytest.approx(2.0, rel=0.03)
+
+
+def startup_table(folder, vcm_shift=-5e-3, common=20e-3, with_vcm=True):
+    """A start-up bench's table at 1.8 V: en at 10.5 us, reset released at
+    12.1 us, ready at 22 us, a held output of +300 mV with its common mode
+    shifted by common, and vcm shifted by vcm_shift from ready on under a
+    large ripple at the clock, after 40 mV the other way before it."""
+    time = np.arange(0, 26e-6, 2e-9)
+    phase = time % PERIOD
+    track = np.where((phase >= 50e-9) & (phase < 90e-9), 1.8, 0.0)
+    steps = {"en": 10.5e-6, "ready": 22e-6}
+    names = ["time", "v(heldp)", "v(heldn)", "v(xadcp.track)", "v(ready)", "v(en)",
+             "supply_current", "v(xdut.rst)"]
+    columns = [time, 0.9 + common + 0.15 + 0 * time, 0.9 + common - 0.15 + 0 * time, track,
+               np.where(time >= steps["ready"], 1.8, 0.0), np.where(time >= steps["en"], 1.8, 0.0),
+               1e-3 + 0 * time, np.where(time < 12.1e-6, 1.8, 0.0)]
+    if with_vcm:
+        vcm = np.where(time >= steps["ready"], 0.9 + vcm_shift, 0.9 - 40e-3)
+        names.append("v(xdut.vcm)")
+        columns.append(vcm + 20e-3 * np.sin(2 * np.pi * time / PERIOD))
+    write_table(folder / "startup.txt", names, columns)
+    return folder
+
+
+@pytest.mark.parametrize("vcm_shift, common", [(-5e-3, 20e-3), (7e-3, -12e-3)])
+def test_post_startup_vcm_and_common_mode(tmp_path, vcm_shift, common):
+    done = run_post("startup", startup_table(tmp_path, vcm_shift, common))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["vcm_mv"] == pytest.approx(vcm_shift * 1e3, abs=0.05)
+    assert found["cm_out_mv"] == pytest.approx(common * 1e3, abs=0.01)
+    assert found["dc_out_mv"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_post_startup_without_vcm_fails(tmp_path):
+    done = run_post("startup", startup_table(tmp_path, with_vcm=False))
+    assert done.returncode != 0
+    assert "v(xdut.vcm)" in done.stderr

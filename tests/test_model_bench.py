@@ -102,3 +102,25 @@ def test_switch_from_time_zero_and_inverted():
     off = model.switch([(300e-9, 330e-9)], 1.8, invert=True)
     assert off.split()[:2] == ["0.000n", "1.800000"]
     assert off.split()[4:6] == ["300.500n", "0.000000"]
+
+
+# ----------------------------------------------------------------------------
+# Top-plate references
+# ----------------------------------------------------------------------------
+
+def test_each_integrator_reads_its_own_reference():
+    curves = [curve(1000.0)[:2] + (0.741,), curve(1000.0)[:2] + (0.764,)]
+    references = {"vtop1": 0.7412, "vtop2": 0.7635, "vcm": 0.81}
+    tops = model.top_offsets(references, curves)
+    assert tops[0] == pytest.approx(0.2e-3, abs=1e-9)
+    assert tops[1] == pytest.approx(-0.5e-3, abs=1e-9)
+
+    swapped = model.top_offsets({"vtop1": 0.7635, "vtop2": 0.7412, "vcm": 0.81}, curves)
+    assert swapped[0] == pytest.approx(22.5e-3, abs=1e-9)
+    assert swapped[1] == pytest.approx(-22.8e-3, abs=1e-9)
+
+
+def test_missing_reference_fails():
+    curves = [curve(1000.0), curve(1000.0)]
+    with pytest.raises(KeyError):
+        model.top_offsets({"vtop": 0.8, "vcm": 0.9}, curves)

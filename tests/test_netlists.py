@@ -1,0 +1,49 @@
+# ============================================================================
+# test_netlists.py  consistency of the hand-written netlists
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICE = ROOT / "spice"
+
+
+def ringamp_parameters(path, instance):
+    """The name=value parameters of one ringamp instance, as a dict."""
+    match = re.search(rf"^{instance}\s.*\bringamp\b(.*)$", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise LookupError(f"{path}: no ringamp instance {instance}")
+    return dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+
+
+# ----------------------------------------------------------------------------
+# Top-plate replicas
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("replica, netlist", [("xrep1", "int1.spice"), ("xrep2", "integrator.spice")])
+def test_replica_matches_its_integrator(replica, netlist):
+    own = ringamp_parameters(SPICE / netlist, "xampp")
+    assert ringamp_parameters(SPICE / "refgen.spice", replica) == own
+    assert ringamp_parameters(SPICE / netlist, "xampn") == own
+
+
+def test_replicas_differ_from_each_other():
+    # int2's ringamp has its own sizes, so one replica cannot stand for both
+    assert ringamp_parameters(SPICE / "refgen.spice", "xrep1") != ringamp_parameters(SPICE / "refgen.spice", "xrep2")
+
+
+def test_missing_instance_fails(tmp_path):
+    (tmp_path / "refgen.spice").write_text(".subckt refgen vcm vtop1 vtop2 vdd vss\n.ends\n")
+    with pytest.raises(LookupError):
+        ringamp_parameters(tmp_path / "refgen.spice", "xrep1")
+
+
+def test_parameters_read_in_any_order(tmp_path):
+    (tmp_path / "a.spice").write_text("xampp in out on onb vdd vss  ringamp wn1=16 ln1=2\n")
+    (tmp_path / "b.spice").write_text("xrep1 in out on onb vdd vss  ringamp ln1=2 wn1=16\n")
+    (tmp_path / "c.spice").write_text("xrep1 in out on onb vdd vss  ringamp ln1=1 wn1=16\n")
+    assert ringamp_parameters(tmp_path / "a.spice", "xampp") == ringamp_parameters(tmp_path / "b.spice", "xrep1")
+    assert ringamp_parameters(tmp_path / "a.spice", "xampp") != ringamp_parameters(tmp_path / "c.spice", "xrep1")
