@@ -328,7 +328,9 @@ def hold_plan():
 
 
 def walks(folder, header, netlist, amps, unit, cells, loads, curves, trips, vdd):
-    nets = networks(cells, loads)
+    # int1's walk keeps the estimated wire loads that int2 has, as before the
+    # noise estimate took int1's extracted wiring
+    nets = networks(cells, loads, {"sum_wire": loads["sum_wire"], "out_wire": loads["out_wire"]})
     vcm = vdd / 2
     integrating = []
     measures = []

@@ -8,9 +8,12 @@
 * vcm divider
 * ----------------------------------------------------------------------------
 
-* 90k each, 10 uA at tt
-xrcmt  vdd   vcm   vss  sky130_fd_pr__res_high_po w=0.35 l=90
-xrcmb  vcm   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=90
+* About 21 kOhm each, 43 uA at tt. The CMFB and damping plates switched onto
+* vcm bring a DC current with the clock running, which the first cut's
+* 90 um legs turned into +10 mV at ff_hot. A quarter of that length leaves
+* +1.9 mV.
+xrcmt  vdd   vcm   vss  sky130_fd_pr__res_high_po w=0.35 l=22.5
+xrcmb  vcm   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * split to both rails so vcm follows vdd/2 at high frequency
 xccmt  vdd   vcm   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -28,7 +31,7 @@ xccmb2 vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * where a replica of the input inverter alone missed by 3 mV to 60 mV. The
 * parameters must stay those of int1.spice and integrator.spice.
 xrep1  vtop1 vtop1 vdd vss vdd vss  ringamp wn1=16 ln1=2
-xrep2  vtop2 vtop2 vdd vss vdd vss  ringamp wp1=16 lp1=1
+xrep2  vtop2 vtop2 vdd vss vdd vss  ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 
 * 4 pF each, the ringamp's output pole, with no ringing at any corner
 xct1a  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -2,7 +2,7 @@
 * ringamp.spice  self-biased ring amplifier
 * ============================================================================
 
-.subckt ringamp in out on onb vdd vss wn1=8 ln1=1 wp1=32 lp1=2
+.subckt ringamp in out on onb vdd vss wn1=8 ln1=1 wp1=32 lp1=2 wn5=1 lrsp=24 lrsn=10
 
 * Trip-point sigma is 1050 uV at tt. Beside each device is its threshold
 * sigma referred to the input at tt, as benches/ringamp.sp prints it. The
@@ -46,11 +46,17 @@ xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87 
 
 * One resistor string from xps to xns. R_B (about 12 kOhm) in the middle sets
 * the holding pair's dead zone. The outer resistors (about 22 kOhm and
-* 9 kOhm) put the slewing pair's gates further off at rest, so that pair is
-* off once settled and on while slewing.
-xrsp xps xp  vss   sky130_fd_pr__res_high_po   w=0.35 l=24
+* 9 kOhm by default) put the slewing pair's gates further off at rest, so
+* that pair is off once settled and on while slewing.
+*
+* int2 takes lrsp = 8 and lrsn = 20 (about 7 kOhm and 19 kOhm). The shorter
+* PMOS side leaves its slewing PMOS nearer conduction, so a rising output
+* finishes its recovery from the ADC's kick at ss_cold (model THD -62.7 to
+* -70.3 dBc). The longer NMOS side holds its slewing NMOS off at rest at
+* ff_hot, which had +0.11 V of overdrive there.
+xrsp xps xp  vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsp}
 xrb  xp  xn  vss   sky130_fd_pr__res_high_po   w=0.35 l=12
-xrsn xn  xns vss   sky130_fd_pr__res_high_po   w=0.35 l=10
+xrsn xn  xns vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsn}
 
 * About 56 kOhm each, they hold the second-stage gain between 3 and 6
 xrln xns vss vss   sky130_fd_pr__res_high_po   w=0.35 l=60
@@ -70,11 +76,14 @@ xmp3 out xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2  l=1.4  ad=0.348  as=0.348
 * Slewing pair
 * ----------------------------------------------------------------------------
 
-* Sized for 4 pF at ss_hot. The NMOS is held to 1 um because its rest gm
-* sets the bandwidth of the noise that C12 and the ADC sample: at 2 um the
-* estimate read 327 uVrms at ff_hot. The series switches, twice as wide so
-* that they cost little drive, turn the pair off when on is low.
-xmn5 out xns sn  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Sized for 4 pF at ss_hot. The NMOS is held to 1 um by default because its
+* rest gm sets the bandwidth of the noise that C12 and the ADC sample: at
+* 2 um the estimate read 327 uVrms at ff_hot. int2 takes 2 um behind its
+* longer NMOS-side resistor, which keeps it off at rest, so that a falling
+* output recovers from the ADC's kick at ss_hot (model THD -64.5 to
+* -73.8 dBc). The series switches, short and at least as wide as the pair
+* so that they cost little drive, turn the pair off when on is low.
+xmn5 out xns sn  vss sky130_fd_pr__nfet_01v8_lvt w={wn5} l=0.5  ad={0.29*wn5} as={0.29*wn5} pd={2*wn5+0.58} ps={2*wn5+0.58}
 xmn6 sn  on  vss vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmp5 out xps sp  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
 xmp6 sp  onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64   as=4.64   pd=32.58 ps=32.58

@@ -47,3 +47,9 @@ def test_parameters_read_in_any_order(tmp_path):
     (tmp_path / "c.spice").write_text("xrep1 in out on onb vdd vss  ringamp ln1=1 wn1=16\n")
     assert ringamp_parameters(tmp_path / "a.spice", "xampp") == ringamp_parameters(tmp_path / "b.spice", "xrep1")
     assert ringamp_parameters(tmp_path / "a.spice", "xampp") != ringamp_parameters(tmp_path / "c.spice", "xrep1")
+
+
+@pytest.mark.parametrize("instance", ["xamp2", "xamp6", "xamp7"])
+def test_block_bench_takes_int2_ringamp(instance):
+    own = ringamp_parameters(SPICE / "integrator.spice", "xampp")
+    assert ringamp_parameters(ROOT / "benches" / "ringamp.sp", instance) == own

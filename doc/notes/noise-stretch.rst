@@ -1,10 +1,11 @@
-Noise stretch goal not reached
-==============================
+Noise stretch goal
+==================
 
-The noise row (300 uVrms at 125 C) is met at every corner run, but the
-stretch goal of 200 uVrms is not. The estimate prints each term on its own,
-and the ringamps' sampled noise dominates it, above all the ADC's sample of
-int2 holding. Attempts 1 to 4 below were made on the earlier estimate, which
+The noise row (300 uVrms at 125 C) is met at every corner, and the stretch
+goal of 200 uVrms is met at every corner since int2's ringamps took their
+own output stage, with 1 uVrms to spare at ff_hot. The estimate prints each
+term on its own, and the ringamps' sampled noise dominates it, above all
+the ADC's sample of int2 holding. Attempts 1 to 4 below were made on the earlier estimate, which
 took each ringamp's .noise from 1 kHz and turned its rms into white charge
 once a cycle, with ``signoff sim signoff/filter.toml noise --corner CORNER
 --schematic``.
@@ -60,3 +61,17 @@ other lever is still the output stage's rest gm at the instants when C12
 and the ADC sample, for example turning the slewing pair off some
 nanoseconds before each sampling edge. That needs a delayed phase in the
 clock generator and is not built.
+
+The goal was then met by int2's own output stage. int2's ringamps take
+their own second-stage string and slewing NMOS (wn5 = 2, lrsp = 8,
+lrsn = 20), chosen for their recovery from the ADC's kick (design note
+"int2 recovery from the ADC's kick"). The longer NMOS-side resistor keeps
+the slewing NMOS off at rest at ff_hot, so the output stage's rest gm
+falls. ``signoff sim signoff/filter.toml noise --corner tt,ss_cold,ss_hot
+-j 1`` reads 185.0, 186.8 and 186.8 uVrms, and ``signoff sim
+signoff/filter.toml noise --corner ff_hot`` reads 199.0 uVrms, against
+235.8 uVrms before. At ff_hot int2's two terms together fell to
+115.1 uVrms, and int2's kT/C (105.2 uVrms) and int1's ringamps
+(98.2 uVrms) are now the largest terms. Scaling every capacitor of int2 by
+one factor keeps the loop's coefficients and is the next lever for margin,
+at the cost of int1's load and int2's settling.
