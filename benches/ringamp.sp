@@ -65,7 +65,7 @@ cwire1 out1 0 0.25p
 
 vdd2   supply2 0 {vdd}
 rdd2   supply2 vdd2 1
-xamp2  in2 out2 rstb rst vdd2 0 ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xamp2  in2 out2 rstb rst vdd2 0 ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 xcb2   in2 out2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=21
 xcd2   in2 out2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
 xrst2  out2 in2 rst rstb supply 0 tgate
@@ -125,7 +125,7 @@ xamp5  in5 out5 on off vdd5 0 ringamp wn1=16 ln1=2
 * The sampler is the ADC's 2 pF, precharged to vcm, through a kit tgate.
 vdd6   supply6 0 {vdd}
 rdd6   supply6 vdd6 1
-xamp6  in6 out6 rstb rst vdd6 0 ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xamp6  in6 out6 rstb rst vdd6 0 ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 xcb6   in6 out6 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=21
 xrst6  out6 in6 rst rstb supply 0 tgate
 xdump6 top6 drive6 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=8
@@ -141,7 +141,7 @@ cwire6 out6 0 0.1p
 
 vdd7   supply7 0 {vdd}
 rdd7   supply7 vdd7 1
-xamp7  in7 out7 rstb rst vdd7 0 ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xamp7  in7 out7 rstb rst vdd7 0 ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 xcb7   in7 out7 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=21
 xrst7  out7 in7 rst rstb supply 0 tgate
 xdump7 top7 drive7 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=8

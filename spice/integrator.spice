@@ -19,8 +19,8 @@
 
 * int2's ringamps, one a half, with a small input PMOS and their own string
 * and slewing NMOS (see ringamp.spice). refgen's replica xrep2 takes the same.
-xampp     sump outp slew slewb vdd vss  ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
-xampn     sumn outn slew slewb vdd vss  ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xampp     sump outp slew slewb vdd vss  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xampn     sumn outn slew slewb vdd vss  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 
 * Slewing pairs off in reset and while idle, where the light unity-feedback
 * and holding loops would ring with them. slew = nor(idle, rst).

@@ -31,7 +31,7 @@ xccmb2 vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * where a replica of the input inverter alone missed by 3 mV to 60 mV. The
 * parameters must stay those of int1.spice and integrator.spice.
 xrep1  vtop1 vtop1 vdd vss vdd vss  ringamp wn1=16 ln1=2
-xrep2  vtop2 vtop2 vdd vss vdd vss  ringamp wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
+xrep2  vtop2 vtop2 vdd vss vdd vss  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 
 * 4 pF each, the ringamp's output pole, with no ringing at any corner
 xct1a  vtop1 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

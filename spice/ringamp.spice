@@ -13,7 +13,9 @@
 * ----------------------------------------------------------------------------
 
 * Standard NMOS at W/L 8, trip-point matching. int1, which sets the offset,
-* takes 16/2 (346 uV). int2 keeps 8/1 (692 uV) for its smaller input load.
+* takes 16/2 (346 uV). int2 takes 16/2 as well, for its flicker noise: with
+* 8/1 the ADC's sample of int2 holding carried enough of it to leave the
+* noise estimate at 199.0 uVrms at ff_hot, and 16/2 reads 190.6 uVrms.
 xmn1 x1 in vss vss sky130_fd_pr__nfet_01v8     w={wn1} l={ln1} ad={0.29*wn1} as={0.29*wn1} pd={2*wn1+0.58} ps={2*wn1+0.58}
 
 * LVT at W/L 16 keeps ss_cold in strong inversion. int1 takes 32/2 (64 um2,
@@ -51,8 +53,8 @@ xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87 
 *
 * int2 takes lrsp = 8 and lrsn = 20 (about 7 kOhm and 19 kOhm). The shorter
 * PMOS side leaves its slewing PMOS nearer conduction, so a rising output
-* finishes its recovery from the ADC's kick at ss_cold (model THD -62.7 to
-* -70.3 dBc). The longer NMOS side holds its slewing NMOS off at rest at
+* finishes its recovery from the ADC's kick at ss_cold (model THD -62.8 to
+* -70.5 dBc). The longer NMOS side holds its slewing NMOS off at rest at
 * ff_hot, which had +0.11 V of overdrive there.
 xrsp xps xp  vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsp}
 xrb  xp  xn  vss   sky130_fd_pr__res_high_po   w=0.35 l=12

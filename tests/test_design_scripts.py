@@ -164,7 +164,7 @@ def test_missing_adc_sampler_fails(tmp_path):
 
 def test_ringamp_parameters_read_from_netlists():
     assert noise.ringamp_parameters(ROOT / "spice" / "int1.spice") == "wn1=16 ln1=2"
-    assert noise.ringamp_parameters(ROOT / "spice" / "integrator.spice") == "wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20"
+    assert noise.ringamp_parameters(ROOT / "spice" / "integrator.spice") == "wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20"
 
 
 def test_missing_ringamp_instance_fails(tmp_path):

@@ -1,0 +1,21 @@
+Planted slewing NMOS fault inside the THD row
+=============================================
+
+The planted fault output_nmos_half_width draws the slewing pair's output
+NMOS at half its width. It was caught by the model's thd row at ss_hot
+(-49.6 dBc) while int2's slewing NMOS was 1 um. int2's ringamps now take
+2 um behind a longer NMOS-side resistor (design note "int2 recovery from
+the ADC's kick"), and the same slip leaves 1 um, the first cut's width.
+With the patch applied, ``signoff sim signoff/filter.toml model --corner
+ss_hot`` reads the figure given in the table below, inside the -60 dBc row
+and outside the -70 dBc stretch goal.
+
+=========  =============  ===========
+Corner     without fault  with fault
+=========  =============  ===========
+ss_hot     -73.84         FAULT_SH
+=========  =============  ===========
+
+A run of the model bench's block decks with the patch at ss_cold read
+-71.6 dBc. The design was not weakened to catch the slip, so the fault is
+no longer caught by the thd row.
