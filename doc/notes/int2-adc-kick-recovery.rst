@@ -27,8 +27,8 @@ rest by the outer resistors of the second-stage string, so int2's
 ringamps now take their own string and slewing NMOS through new parameters
 of the ringamp, whose defaults leave int1 unchanged. The table below gives
 the design runs of the model bench's block decks and noise decks with the
-parameters changed. The noise is the estimate before flicker was added,
-at ff_hot.
+parameters changed, THD in dBc and noise in uVrms. The noise is the
+estimate before flicker was added, at ff_hot.
 
 =========================================  ========  ========  =======  ======
 int2's ringamp                             ss_cold   ss_hot    tt       noise
@@ -38,7 +38,7 @@ lrsn 16                                    -65.0                        209.2
 wn5 2, lrsn 16                             -64.1     -76.9              216.7
 wn5 2, lrsn 16, lrsp 16                    -64.0     -77.2              202.9
 wn5 2, lrsn 16, lrsp 8                     -71.0     -73.1              198.8
-wn5 2, lrsn 20, lrsp 8 (chosen)            -70.3     -73.8    -71.1    192.0
+wn5 2, lrsn 20, lrsp 8 (kept)              -70.3     -73.8    -71.1    192.0
 wn5 2, lrsn 20, lrsp 5                     -73.3     -72.9    -71.0    195.5
 holding pair twice as wide                                              259.0
 =========================================  ========  ========  =======  ======
@@ -47,12 +47,29 @@ A shorter PMOS-side resistor leaves the slewing PMOS nearer conduction, so
 a rising output finishes its recovery. A longer NMOS-side resistor keeps
 the wider slewing NMOS off at rest, so the output stage's rest gm, which
 sets the bandwidth of the noise that the ADC samples, falls at ff_hot. The
-gain at mid-swing falls with the shorter string, to 62.9 dB at ss_cold and
-about 55 dB at ss_hot and 44 dB at ff_hot, still far above the 100 that
-the response rows need.
+gain at mid-swing falls with the shorter string, to about 64 dB at
+ss_cold, 55 dB at ss_hot and 44 dB at ff_hot, still far above the 100 that
+the response rows need. The model's gain at 200 kHz reads -3.01 dB at
+ff_hot.
 
-With the chosen sizes the model bench reads -70.45 dBc at ss_cold with
-0.04 mV between vtop2 and int2's summing node (``signoff sim
-signoff/filter.toml model --corner ss_cold``), and the settling bench with
-the clock at 55 % reads int2 settled in 34.1 ns after p1 at ss_cold
-(``signoff sim sweeps/duty.toml settling_duty --corner ss_cold_duty55``).
+The estimate with flicker noise then read 199.0 uVrms at ff_hot, and most
+of int2's share was the flicker of its 8/1 input NMOS in the ADC's sample.
+int2's ringamps now take int1's 16/2 input NMOS too, which the same design
+runs read at -71.6 dBc (ss_cold) and -73.7 dBc (ss_hot). The model bench
+gives the figures of the final sizes in the table below, with the command
+``signoff sim signoff/filter.toml model --corner CORNER``.
+
+==========  ==================  ===================
+Corner      THD on the model    Before, dBc
+==========  ==================  ===================
+tt          -70.84 dBc          -72.5
+ss_cold     -71.71 dBc          -64.6
+ss_hot      -73.75 dBc          -69.4
+ff_hot      -80.93 dBc          -72.9
+==========  ==================  ===================
+
+The before figures were read with vtop on int1's input inverter, whose
+offset moved int2's swing. The settling bench with the clock at 55 % reads
+int2 settled 35.95 ns after p1 at ss_cold (``signoff sim sweeps/duty.toml
+settling_duty --corner ss_cold_duty55``), against 34.1 ns with the 8/1
+input NMOS, so the larger input gate costs int2 about 2 ns there.

@@ -3,12 +3,12 @@ Noise stretch goal
 
 The noise row (300 uVrms at 125 C) is met at every corner, and the stretch
 goal of 200 uVrms is met at every corner since int2's ringamps took their
-own output stage, with 1 uVrms to spare at ff_hot. The estimate prints each
+own output stage, with 9 uVrms to spare at ff_hot. The estimate prints each
 term on its own, and the ringamps' sampled noise dominates it, above all
-the ADC's sample of int2 holding. Attempts 1 to 4 below were made on the earlier estimate, which
-took each ringamp's .noise from 1 kHz and turned its rms into white charge
-once a cycle, with ``signoff sim signoff/filter.toml noise --corner CORNER
---schematic``.
+the ADC's sample of int2 holding. Attempts 1 to 4 below were made on the
+earlier estimate, which took each ringamp's .noise from 1 kHz and turned
+its rms into white charge once a cycle, with ``signoff sim
+signoff/filter.toml noise --corner CORNER --schematic``.
 
 1. Each term taken in the network of its own sampling instant: int1 driving
    C12's branch, Cd counted once in int2's feedback, and the ADC sampling
@@ -67,11 +67,13 @@ their own second-stage string and slewing NMOS (wn5 = 2, lrsp = 8,
 lrsn = 20), chosen for their recovery from the ADC's kick (design note
 "int2 recovery from the ADC's kick"). The longer NMOS-side resistor keeps
 the slewing NMOS off at rest at ff_hot, so the output stage's rest gm
-falls. ``signoff sim signoff/filter.toml noise --corner tt,ss_cold,ss_hot
--j 1`` reads 185.0, 186.8 and 186.8 uVrms, and ``signoff sim
-signoff/filter.toml noise --corner ff_hot`` reads 199.0 uVrms, against
-235.8 uVrms before. At ff_hot int2's two terms together fell to
-115.1 uVrms, and int2's kT/C (105.2 uVrms) and int1's ringamps
-(98.2 uVrms) are now the largest terms. Scaling every capacitor of int2 by
-one factor keeps the loop's coefficients and is the next lever for margin,
-at the cost of int1's load and int2's settling.
+falls, and ``signoff sim signoff/filter.toml noise --corner ff_hot`` read
+199.0 uVrms against 235.8 uVrms before. Most of int2's remaining share was
+the flicker noise of its 8/1 input NMOS in the ADC's sample of int2
+holding, so int2's ringamps now take int1's 16/2 input NMOS as well.
+``signoff sim signoff/filter.toml noise --corner tt,ss_cold,ss_hot,ff_hot
+-j 1`` then reads 175.7, 177.6, 177.6 and 190.7 uVrms. At ff_hot int2's two
+terms together read 100.0 uVrms, and int2's kT/C (105.2 uVrms) and int1's
+ringamps (98.2 uVrms) are now the largest terms. Scaling every capacitor of
+int2 by one factor keeps the loop's coefficients and is the next lever for
+margin, at the cost of int1's load and int2's settling.

@@ -19,6 +19,6 @@ The inverter replica was later replaced by one whole ringamp a integrator
 (design note "Top plates sampling another amplifier's trip point"), and
 the vcm divider was made four times stiffer (design note "vcm pulled by
 its switched plates"). ``signoff sim signoff/filter.toml refgen --corner
-tt`` now reads 311 uA, against the same 40 uA budget. The whole filter
+tt`` now reads 319 uA, against the same 40 uA budget. The whole filter
 stays inside its 1.5 mA supply row, but the budget of the reference
 generator is no longer met.

@@ -31,7 +31,7 @@ recovery from the ADC's kick").
 
 The replicas cost current. Each draws what one ringamp draws, 134 uA at
 tt and about 250 uA at ff_hot, so the reference generator now takes
-about 310 uA at tt with the divider of "vcm pulled by its switched
+about 320 uA at tt with the divider of "vcm pulled by its switched
 plates", against a budget of 40 uA. The supply row still holds with room.
 Replicas scaled down in width would draw less but no longer share the
 ringamp's narrow-width threshold and mismatch, and the holding NMOS is
