@@ -7,15 +7,14 @@ NMOS at half its width. It was caught by the model's thd row at ss_hot
 2 um behind a longer NMOS-side resistor (design note "int2 recovery from
 the ADC's kick"), and the same slip leaves 1 um, the first cut's width.
 With the patch applied, ``signoff sim signoff/filter.toml model --corner
-ss_hot`` reads the figure given in the table below, inside the -60 dBc row
+ss_hot`` reads the THD in dBc given in the table below, inside the -60 dBc row
 and outside the -70 dBc stretch goal.
 
 =========  =============  ===========
 Corner     without fault  with fault
 =========  =============  ===========
-ss_hot     -73.84         FAULT_SH
+ss_hot     -73.75         -66.33
 =========  =============  ===========
 
-A run of the model bench's block decks with the patch at ss_cold read
--71.6 dBc. The design was not weakened to catch the slip, so the fault is
-no longer caught by the thd row.
+ss_hot was the corner where the slip showed most before. The design was
+not weakened to catch it, so the fault is no longer caught by the thd row.

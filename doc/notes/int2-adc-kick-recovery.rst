@@ -49,8 +49,8 @@ the wider slewing NMOS off at rest, so the output stage's rest gm, which
 sets the bandwidth of the noise that the ADC samples, falls at ff_hot. The
 gain at mid-swing falls with the shorter string, to about 64 dB at
 ss_cold, 55 dB at ss_hot and 44 dB at ff_hot, still far above the 100 that
-the response rows need. The model's gain at 200 kHz reads -3.01 dB at
-ff_hot.
+the response rows need. The model, run at 200 kHz on the parameters that
+the model bench wrote at ff_hot, reads -3.01 dB there.
 
 The estimate with flicker noise then read 199.0 uVrms at ff_hot, and most
 of int2's share was the flicker of its 8/1 input NMOS in the ADC's sample.
