@@ -53,3 +53,33 @@ def test_parameters_read_in_any_order(tmp_path):
 def test_block_bench_takes_int2_ringamp(instance):
     own = ringamp_parameters(SPICE / "integrator.spice", "xampp")
     assert ringamp_parameters(ROOT / "benches" / "ringamp.sp", instance) == own
+
+
+# ----------------------------------------------------------------------------
+# Harness variant
+# ----------------------------------------------------------------------------
+
+def harness_body(path):
+    """Netlist lines of a harness, comments and the clock source left out."""
+    return [line for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.startswith("*") and not line.startswith("vclock")]
+
+
+def test_duty_harness_differs_only_in_its_clock():
+    benches = ROOT / "benches"
+    assert harness_body(benches / "harness_duty.inc") == harness_body(benches / "harness.inc")
+    clock = [line for line in (benches / "harness_duty.inc").read_text().splitlines()
+             if line.startswith("vclock")]
+    assert len(clock) == 1 and "duty" in clock[0]
+
+
+def test_duty_decks_include_the_variant():
+    benches = ROOT / "benches"
+    for name in ("function", "settling"):
+        variant = (benches / f"{name}_duty.sp").read_text()
+        assert ".include benches/harness_duty.inc" in variant
+        assert ".include benches/harness.inc" not in variant
+        own = [line for line in variant.splitlines()[1:] if not line.startswith("*")]
+        base = [line for line in (benches / f"{name}.sp").read_text().splitlines()[1:]
+                if not line.startswith("*")]
+        assert own == [line.replace("harness.inc", "harness_duty.inc") for line in base]
