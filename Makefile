@@ -11,12 +11,13 @@ SIGNOFF := signoff
 CROSSINGS     := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
 HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 
+DUTY_CORNERS  := ss_cold_duty45 ss_cold_duty55 ss_hot_duty45 ss_hot_duty55
 CM_BENCHES    := function_cm offset_cm
 CM_CORNERS    := ss_cold ff_hot
 CM_LEVELS     := 0.6 1.2
 SWEEP_JOBS    ?= 4
 
-.PHONY: crossings common_mode offset100 all build layout balance function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
+.PHONY: crossings duty common_mode offset100 all build layout balance function capacitors test signoff pending unit ringamp tgate clkgen refgen sequencer sequencer_sim clean
 
 all: function
 
@@ -124,6 +125,19 @@ crossings: build layout
 	$(SIGNOFF) sim sweeps/crossings.toml ringamp --corner $(HOT_CROSSINGS) \
 	    --out build/crossings/ringamp || status=1; \
 	exit $$status
+
+# The function and settling benches with the clock at 45 % and 55 % duty
+# (sweeps/duty.toml), SWEEP_JOBS cases at a time, each in its own run on one
+# core so that a failure stops none of the others; each case's log goes to
+# build/duty/CASE.log
+duty: build layout
+	rm -rf build/duty && mkdir -p build/duty
+	for bench in function_duty settling_duty; do \
+	    for corner in $(DUTY_CORNERS); do echo $$bench $$corner; done; \
+	done | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'case=$${0}_$$1; \
+	    $(SIGNOFF) sim sweeps/duty.toml $$0 -j 1 --corner $$1 --out build/duty/$$case \
+	        > build/duty/$$case.log 2>&1; \
+	    status=$$?; cat build/duty/$$case.log; exit $$status'
 
 # function and offset with the input common mode at each end of its range,
 # SWEEP_JOBS cases at a time, each on one core, so that every case runs when
