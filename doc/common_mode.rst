@@ -31,15 +31,21 @@ CM_LEVELS=1.2``.
 2 Results
 =========
 
-The figures from ``make common_mode`` are given in the table below, with
-the limit of the row that reads the same figure at 0.9 V.
+The figures from the cases of ``make common_mode`` on the circuit of commit
+a0eba0d (the circuit of commit 460a1e3) are given in the table below, with
+the limit of the row that reads the same figure at 0.9 V. Every figure
+meets that limit at both ends of the range, so the input common mode is
+specified from 0.6 V to 1.2 V. The first attempt ran beside a whole
+sign-off run. Its function cases at ss_cold timed out after 50 minutes and
+the unfinished ones were stopped, and those were run again with the target's own command lines and the longer
+time-out that sweeps/common_mode.toml now gives.
 
 ================================  ==============  ==============  =============  =============
 Figure                            ss_cold, 0.6 V  ss_cold, 1.2 V  ff_hot, 0.6 V  ff_hot, 1.2 V
 ================================  ==============  ==============  =============  =============
-gain at 20 kHz, dB (-0.5 to 0.5)
-THD at 20 kHz, dBc (-60 max)
-polarity (+1)
-supply current, mA
-systematic offset, mV
+gain at 20 kHz, dB (-0.5 to 0.5)  0.051           0.052           0.099          0.099
+THD at 20 kHz, dBc (-60 max)      -74.3           -73.9           -76.6          -76.2
+polarity (+1)                     1               1               1              1
+supply current, mA                0.366           0.366           1.701          1.701
+systematic offset, mV (-1 to 1)   0.0001          -0.0002         -0.0002        -0.0002
 ================================  ==============  ==============  =============  =============

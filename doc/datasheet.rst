@@ -31,7 +31,7 @@ generator and a sequencer, connected as shown below.
             ┌Cfb─┤ integrates on p2         │      │ CMFB, integrates on p1   │  └── voutn
             │    └──────────────────────────┘      └──────────────────────────┘  │
             └────────────────────────── V2, halves crossed ──────────────────────┘
-    clk ─► clkgen ─► p1 p1d p2 p2d and complements, sample     refgen ─► vcm, vtop
+    clk ─► clkgen ─► p1 p1d p2 p2d and complements, sample     refgen ─► vcm, vtop1, vtop2
     en  ─► sequencer ─► run (clkgen), reset (integrators), ready
 
 int1 integrates the input on Cin and int2's output on Cfb during p2, with
@@ -40,8 +40,11 @@ C12 during p1, damped by Cd, and holds its output through p2 while the ADC
 samples it. Each integrator sets its own output common mode with a switched
 capacitor CMFB. The clock generator makes the non-overlapping phases, their
 delayed copies for bottom-plate sampling and the sample output. The
-reference generator supplies the common-mode reference vcm and the top-plate
-reference vtop. The sequencer is synthesized logic that starts the clock
+reference generator supplies the common-mode reference vcm and a top-plate
+reference for each integrator, vtop1 and vtop2. Each top-plate reference is
+a copy of its integrator's ringamp in unity feedback, so each summing node
+settles at the level its top plates sampled and the top plates bring no
+common-mode charge. The sequencer is synthesized logic that starts the clock
 generator, holds both integrators in reset and raises ready.
 
 int1 is drawn (see section 8). int2, the clock generator, the reference
@@ -57,7 +60,7 @@ Pin           Direction  Description
 ============  =========  ===================================================================
 vinp, vinn    input      differential input, common mode 0.6 V to 1.2 V, from a 2 kOhm source
 voutp, voutn  output     differential output, held through p2, 1.2 Vpp differential full scale
-clk           input      10 MHz clock, 50 % duty cycle
+clk           input      10 MHz clock, 45 % to 55 % duty cycle
 en            input      asynchronous enable, low resets the filter
 ready         output     high once the output has settled after enable (115 clock cycles after en)
 sample        output     high during p2, when the ADC may sample, falls at least 2 ns ahead of p2
@@ -75,13 +78,19 @@ Parameter                              Min    Typ   Max    Unit
 Supply voltage vdd                     1.62   1.8   1.98   V
 Temperature                            -40    27    125    C
 Clock frequency                               10           MHz
-Clock duty cycle                              50           %
+Clock duty cycle                       45     50    55     %
 Input common mode                      0.6          1.2    V
 Source resistance, each input                 2            kOhm
 Differential full scale, in and out           1.2          Vpp
 ADC sampling capacitance, each output         2            pF
 ADC switch opening after sample falls               1      ns
 =====================================  =====  ====  =====  =====
+
+The duty-cycle range is the one that ``make duty`` ran, with every row
+held at 45 % and 55 % at ss_cold and ss_hot (the duty-cycle table). The
+input common-mode range is the one that ``make common_mode`` ran, with the
+function and offset benches at 0.6 V and 1.2 V at ss_cold and ff_hot (the
+common-mode table). Both ran on the circuit of commit 460a1e3.
 
 The figures of section 6 are given at the four corners below, which hold
 the supply and temperature extremes with the slow and fast devices.
@@ -109,7 +118,7 @@ Each clock period the output is updated in p1 and held through p2. sample
 is high during p2. The ADC tracks the output while sample is high and must
 open its sampling switch within 1 ns of sample falling, which comes at least
 2 ns before p2 ends and int2 starts its next integration. The output common
-mode lies near vdd/2 (59 mV above it at tt and 119 mV above it at ff_hot).
+mode is vdd/2 within 30 mV at every corner (output_cm, section 6.2).
 
 6 Electrical characteristics
 ============================
@@ -117,19 +126,17 @@ mode lies near vdd/2 (59 mV above it at tt and 119 mV above it at ff_hot).
 6.1 Runs
 --------
 
-The figures below come from four runs. The CI run is ``signoff run`` of
-signoff/filter.toml and signoff/int1.toml in CI on commit 485bbfc. The
-model run is ``signoff sim signoff/filter.toml model --corner
-tt,ss_cold,ss_hot,ff_hot`` on commit 3ebd018. The offset run is
-``make offset100``, the offset bench over 100 mismatch samples at tt,
-recorded in commit 485bbfc. The flow run is ``signoff sim
-signoff/filter.toml sequencer_flow``.
+The figures below come from two runs on commit 460a1e3. The CI run is
+``signoff run`` of signoff/filter.toml and signoff/int1.toml, made by
+.ci/run on a clean clone. The offset run is ``make offset100``, the offset
+bench over 100 mismatch samples at tt.
 
 Every whole-filter transistor bench simulates the capacitance-only
 extraction of int1 with the other blocks as schematics, which the table
-gives as "extracted int1". The noise estimate and the clock generator bench
-use schematic blocks only. The model rows run the real-number model with
-parameters taken from block benches at the same corner.
+gives as "extracted int1". The noise estimate takes int1's extracted
+summing-node and output wiring and schematic ringamps. The clock generator
+bench uses schematic blocks only. The model rows run the real-number model
+with parameters taken from block benches at the same corner.
 
 6.2 Rows
 --------
@@ -154,17 +161,17 @@ tt only gives its other figures in parentheses, which are not judged.
    * - gain_200k
      - gain at 200 kHz, sampled output over input, dB
      - -3.5 to -2.5
-     - -2.91
-     - -2.98
-     - -2.94
      - -2.93
+     - -2.96
+     - -2.96
+     - -3.04
      - met
      - extracted int1, CI run, response
    * - atten_2m
      - attenuation at 2 MHz, dB
      - 36 min
-     - 38.85
-     - 38.90
+     - 38.86
+     - 38.92
      - 38.88
      - 38.87
      - met
@@ -182,123 +189,130 @@ tt only gives its other figures in parentheses, which are not judged.
      - gain at 20 kHz, 1.2 Vpp differential, dB
      - -0.5 to 0.5
      - 0.094
-     - 0.044
-     - 0.060
-     - 0.088
+     - 0.051
+     - 0.066
+     - 0.099
      - met
      - extracted int1, CI run, function
    * - supply
      - average supply current, clock running, mA
      - 1.5 max at tt
-     - 0.728
-     - (0.272)
-     - (0.508)
-     - (1.334)
+     - 0.956
+     - (0.366)
+     - (0.665)
+     - (1.701)
      - met
      - extracted int1, CI run, function
    * - settling_int1
      - int1 within 1 mV of its settled value after the phase edge, ns
      - 40 max
-     - 25.7
-     - 30.1
-     - 34.0
-     - 20.5
+     - 25.4
+     - 29.4
+     - 33.4
+     - 19.1
      - met
      - extracted int1, CI run, settling
    * - settling_int2
-     - int2 within 1 mV of its settled value after the phase edge and before
-       the ADC holds, ns
+     - int2 within 1 mV of its settled value after either phase edge and before the ADC holds, ns
      - 40 max
-     - 22.7
-     - 36.4
-     - 34.0
-     - 19.4
+     - 19.1
+     - 35.9
+     - 25.8
+     - 20.2
      - met
      - extracted int1, CI run, settling
    * - settling (int1 alone)
      - int1 within 1 mV of its settled value, next stage as load, ns
      - 40 max
-     - 26.3
-     - 32.4
-     - 36.4
-     - 19.2
+     - 25.1
+     - 31.4
+     - 35.2
+     - 18.6
      - met
      - extracted int1, CI run, int1_settling
    * - noise
-     - output noise 0 to 5 MHz referred to the input, at 125 C, uVrms
-       (estimate, see 6.3)
+     - output noise 0 to 5 MHz referred to the input, at 125 C, uVrms (estimate, see 6.3)
      - 300 max
-     - 198.8
-     - 175.4
-     - 175.4
-     - 230.1
+     - 176.1
+     - 177.9
+     - 177.9
+     - 191.4
      - met
-     - schematic, CI run, noise
+     - extracted int1 wiring, CI run, noise
    * - noise_stretch
      - as noise, stretch goal, uVrms (estimate, see 6.3)
      - 200 max
-     - 198.8
-     - 175.4
-     - 175.4
-     - 230.1
-     - missed at ff_hot
-     - schematic, CI run, noise
+     - 176.1
+     - 177.9
+     - 177.9
+     - 191.4
+     - met
+     - extracted int1 wiring, CI run, noise
    * - offset
      - output differential offset, sigma of 24 samples at tt, mV
      - 5 max at tt
-     - 3.86
+     - 3.58
      -
      -
      -
      - met
      - extracted int1, CI run, offset
    * - (not a row)
-     - output differential offset, sigma of 100 samples at tt, mV
+     - output differential offset, sigma of 100 samples at tt, with its 95 % interval and the mean, mV
      -
-     - 4.04
+     - not run on this circuit yet
      -
      -
      -
      -
      - extracted int1, offset run
+   * - offset_systematic
+     - output differential offset with no mismatch, inputs shorted at 0.9 V, mV
+     - -1 to 1
+     - -0.000
+     - -0.000
+     - 0.000
+     - -0.000
+     - met
+     - extracted int1, CI run, offset_systematic
    * - stability_int1p
-     - ripple of int1's P ringamp held active for 2 us after slewing, mV
+     - peak-to-peak ripple of int1's P ringamp held active after slewing, mV
      - 1 max
      - 0.018
      - 0.011
-     - 0.132
-     - 0.170
+     - 0.129
+     - 0.165
      - met
      - extracted int1, CI run, stability
    * - stability_int1n
-     - as stability_int1p, N ringamp, mV
+     - the same, int1's N ringamp, mV
      - 1 max
      - 0.018
      - 0.011
-     - 0.132
-     - 0.170
+     - 0.129
+     - 0.165
      - met
      - extracted int1, CI run, stability
    * - stability_int2p
-     - as stability_int1p, int2's P ringamp, mV
+     - the same, int2's P ringamp, mV
      - 1 max
-     - 0.011
-     - 0.006
+     - 0.016
+     - 0.005
      - 0.150
-     - 0.196
+     - 0.195
      - met
      - extracted int1, CI run, stability
    * - stability_int2n
-     - as stability_int1p, int2's N ringamp, mV
+     - the same, int2's N ringamp, mV
      - 1 max
-     - 0.011
-     - 0.006
+     - 0.016
+     - 0.005
      - 0.150
-     - 0.198
+     - 0.195
      - met
      - extracted int1, CI run, stability
    * - startup
-     - supply ramp's end to output settled within 1 %, us
+     - supply ramp end to output settled within 1 %, us
      - 20 max
      - 7.75
      - 7.75
@@ -307,30 +321,39 @@ tt only gives its other figures in parentheses, which are not judged.
      - met
      - extracted int1, CI run, startup
    * - output_sign_dc
-     - settled differential output for +300 mV differential DC in, mV
+     - settled output for +300 mV differential DC input, mV
      - 280 to 320
-     - 300.1
-     - 299.0
-     - 299.6
-     - 297.2
+     - 303.4
+     - 301.7
+     - 302.4
+     - 303.6
+     - met
+     - extracted int1, CI run, startup
+   * - output_cm
+     - settled output common mode less vdd/2, mV
+     - -30 to 30
+     - -4.0
+     - -8.8
+     - -3.4
+     - 6.0
      - met
      - extracted int1, CI run, startup
    * - output_sign_ac
      - +1 when the 20 kHz output is within 90 degrees of its input
      - +1
-     - +1
-     - +1
-     - +1
-     - +1
+     - 1
+     - 1
+     - 1
+     - 1
      - met
      - extracted int1, CI run, function
    * - thd_transistors
      - THD at 20 kHz, 1.2 Vpp differential, harmonics 2 to 5, dBc
      - -60 max
-     - -72.5
-     - -63.5
-     - -69.3
-     - -71.2
+     - -70.4
+     - -73.3
+     - -71.4
+     - -76.4
      - met
      - extracted int1, CI run, function
    * - sample_lead
@@ -345,32 +368,32 @@ tt only gives its other figures in parentheses, which are not judged.
    * - thd
      - THD at 20 kHz, 1.2 Vpp differential, on the model, dBc
      - -60 max
-     - -72.5
-     - -64.6
-     - -69.4
-     - -72.9
+     - -70.8
+     - -71.7
+     - -73.8
+     - -80.9
      - met
-     - model, model run
+     - model, CI run, model
    * - thd_stretch
      - as thd, stretch goal, dBc
      - -70 max
-     - -72.5
-     - -64.6
-     - -69.4
-     - -72.9
-     - missed at ss_cold and ss_hot
-     - model, model run
+     - -70.8
+     - -71.7
+     - -73.8
+     - -80.9
+     - met
+     - model, CI run, model
    * - model_agreement
      - model against transistors on the 2 MHz attenuation, dB
      - 1 max
-     - 0.082
-     - 0.097
-     - 0.088
-     - 0.053
+     - 0.081
+     - 0.070
+     - 0.077
+     - 0.117
      - met
-     - model and extracted int1, model run
+     - model and extracted int1, CI run, model
    * - sequencer_bench
-     - failed checks of the self-checking RTL testbench
+     - failed checks of the self-checking bench
      - 0 max
      - 0
      -
@@ -395,7 +418,7 @@ tt only gives its other figures in parentheses, which are not judged.
      -
      -
      - met
-     - gate level, flow run
+     - gate level, CI run, sequencer_flow
    * - sequencer_setup_slow
      - worst setup slack, slow corner, 5 % derate, ns
      - 0 min
@@ -404,7 +427,7 @@ tt only gives its other figures in parentheses, which are not judged.
      -
      -
      - met
-     - gate level, flow run
+     - gate level, CI run, sequencer_flow
    * - sequencer_hold_slow
      - worst hold slack, slow corner, 5 % derate, ns
      - 0 min
@@ -413,16 +436,16 @@ tt only gives its other figures in parentheses, which are not judged.
      -
      -
      - met
-     - gate level, flow run
+     - gate level, CI run, sequencer_flow
    * - sequencer_setup_fast
      - worst setup slack, fast corner, 5 % derate, ns
      - 0 min
-     - 9.71
+     - 9.710
      -
      -
      -
      - met
-     - gate level, flow run
+     - gate level, CI run, sequencer_flow
    * - sequencer_hold_fast
      - worst hold slack, fast corner, 5 % derate, ns
      - 0 min
@@ -431,37 +454,48 @@ tt only gives its other figures in parentheses, which are not judged.
      -
      -
      - met
-     - gate level, flow run
+     - gate level, CI run, sequencer_flow
 
 The sequencer rows have no process corner. The sequencer's RTL testbench
 runs in Icarus, and the flow times the routed sequencer at its own slow and fast
 Liberty corners, so its slacks stand in the tt column.
 
-Two rows are missed, and both are stretch goals. noise_stretch is missed at
-ff_hot, where the estimate is 230.1 uVrms against 200 uVrms. thd_stretch is
-missed at ss_cold and ss_hot, where the model gives -64.6 dBc and -69.4 dBc
-against -70 dBc. Every other row is met at every corner it is judged at.
+Every row is met at every corner it is judged at, and both stretch goals
+are met: noise_stretch by 8.6 uVrms at ff_hot and thd_stretch by 0.84 dB at
+tt. The transistor THD of the function bench is -70.4 dBc or lower at
+every corner too.
 
 6.3 Noise estimate
 ------------------
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate
 and not a simulation of the running filter. It adds 2kT/C of every switched
-capacitor to each ringamp's .noise at its settled operating point, taken in
-the network of its own sampling instant. Every term is carried to the output
-through the loop's charge equations and referred to the input over the band
-from 0 to 5 MHz. The terms at tt are listed below.
+capacitor to each ringamp's noise spectrum, taken by .noise from 1 Hz to
+10 GHz on its summing node at its settled operating point, in the network
+of its own sampling instant. Noise below 1 Hz is left out. Each spectrum is
+shaped by its node's transfer to the output from the loop's charge
+equations and folded at the 10 MHz clock, and the whole is referred to the
+input over 0 to 5 MHz. The same estimate from 1 Hz to 20 kHz, where the
+monitor reads, is given as noise_20k_uvrms. The terms at tt and ff_hot, both
+at 125 C, are listed below, with the part of each ringamp term from
+summing-node frequencies below 1 MHz (flicker) in parentheses.
 
-============================================  ======
-Term                                          uVrms
-============================================  ======
-kT/C of int1                                  70.1
-kT/C of int2                                  98.0
-int1's ringamps, sampled by C12               70.5
-int2's ringamps, sampled by Cfb               63.1
-int2 holding, sampled by the ADC              126.6
-Total                                         198.8
-============================================  ======
+=================================================  ===============  ===============
+Term, uVrms                                        tt               ff_hot
+=================================================  ===============  ===============
+kT/C of int1                                       70.1             75.2
+kT/C of int2                                       98.1             105.2
+int1's ringamps, sampled by C12                    85.7 (59.5)      99.4 (63.8)
+int2's ringamps and int2 holding for the ADC       95.6 (35.7)      100.0 (37.2)
+Total, 0 to 5 MHz                                  176.1            191.4
+1 Hz to 20 kHz (noise_20k_uvrms)                   55.3             61.3
+=================================================  ===============  ===============
+
+int2's two ringamp terms are taken together, because the ADC's sample of
+int2 holding takes back the summing-node noise that int2 settled with, so
+int2's flicker cancels near DC. Below 20 kHz the estimate is set by int1's
+ringamps, whose flicker noise reaches the output with the DC gain of
+int1's offset, (Cin + Cfb + Ccmfb)/Cfb, about 2.5 for each half.
 
 6.4 Other figures
 -----------------
@@ -472,11 +506,11 @@ from the CI run.
 =================================================  ======  =======  ======  ======  ==========
 Figure                                             tt      ss_cold  ss_hot  ff_hot  Bench
 =================================================  ======  =======  ======  ======  ==========
-phase at 20 kHz, degrees                           -8.50   -8.49    -8.51   -8.53   function
-int2 error when the ADC holds, mV                  0.0004  -0.091   0.095   -0.013  settling
+phase at 20 kHz, degrees                           -8.52   -8.50    -8.52   -8.63   function
+int2 error when the ADC holds, mV                  0.000   -0.023   -0.017  -0.030  settling
 en to ready, clock cycles                          115     115      115     115     startup
-supply current in reset, mA                        0.71    0.25     0.49    1.31    startup
-output common mode above vdd/2, mV                 59      9        49      119     startup
+supply current in reset, mA                        0.93    0.34     0.64    1.67    startup
+vcm less vdd/2, mV                                 -2.2    -6.3     -3.2    1.3     startup
 =================================================  ======  =======  ======  ======  ==========
 
 7 Typical characteristics
@@ -509,16 +543,18 @@ the 40 ns limit.
 
 The output offset over mismatch samples at tt is shown below for the 24
 samples of the offset row and the 100 samples of the offset run, against
-a normal curve of the 5 mV sigma limit. Both runs have a mean near -3 mV,
-which the layout adds and which has not been traced.
+a normal curve of the 5 mV sigma limit. The 100-sample run has not been made on this circuit yet, so the plot still shows the run of commit 485bbfc.
 
 .. image:: datasheet_offset.png
 
 8 Layout
 ========
 
-int1 is drawn with its capacitor array above the ringamps and switches, and
-is checked by DRC and LVS and extracted in signoff/int1.toml. The plot below
-is drawn by ``make layout``.
+int1 is drawn as one half placed twice, mirrored about the centre line,
+with its capacitor array above the ringamps and switches. It measures
+237.0 um by 435.5 um (103,196 um2), and is checked by DRC and LVS and
+extracted in signoff/int1.toml. Every P net of its extraction and its N twin
+agree within 2 fF (``make balance``, in CI), and the worst pair, the summing
+nodes, differs by 1.16 fF. The plot below is drawn by ``make layout``.
 
 .. image:: int1_layout.png

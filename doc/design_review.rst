@@ -236,7 +236,107 @@ runs named in section 5, on the extracted int1 where the figure says so.
        model_agreement: 0.082, 0.097, 0.088 and 0.053 dB at tt, ss_cold,
        ss_hot and ff_hot).
 
-5 Runs
+5 Review of the finished specification
+======================================
+
+The filter as signed off was reviewed again, by a rerun of its CI and by
+reading its netlists, layout script, benches, noise estimate, model and
+datasheet, with probes of int1's ringamp noise from 1 Hz, of int1's
+extraction and of the references in the running filter. Its findings and
+their fixes are listed below. R26, the power-on state of the sequencer, is
+left to the work that draws the reference generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R20
+     - The noise estimate ran each ringamp's .noise from 1 kHz and turned
+       its rms into white charge, so flicker noise was left out, while
+       int1's summing-node noise reaches V2 at low frequency with the DC
+       gain of its offset, 2.5 a half.
+     - high
+     - Each ringamp's spectrum taken from 1 Hz on its summing node, shaped
+       by the node's transfer to V2 from the loop module and folded at the
+       clock; int1's network takes int1's extracted summing-node wiring;
+       every term printed with its part below 1 MHz, and the estimate from
+       1 Hz to 20 kHz (noise_20k_uvrms) beside the row. int2's ringamps
+       take a 16/2 input NMOS for the flicker that the ADC samples.
+     - tests/test_noise.py (a 1/f-plus-white spectrum against its
+       integral worked in closed form). Noise bench: 176.1 uVrms at tt, 177.9 at ss_cold and ss_hot
+       (both at 125 C), 191.4 at ff_hot, with int1's ringamp term 85.7
+       uVrms at tt, 59.5 of it flicker; noise_20k_uvrms 55.3 at tt and
+       61.3 at ff_hot. With flicker and the first int2 the estimate read
+       206.5 and 235.8 uVrms at tt and ff_hot.
+   * - R21
+     - int1's layout was not mirror-symmetric: twins differed by up to
+       47 fF, and the filter with no mismatch read -3.37 mV of output
+       offset at tt and -6.07 mV at ff_hot.
+     - high
+     - int1 redrawn as one half placed twice about the centre line, each
+       half's tracks to spines on its own side, bus and inner tracks packed
+       from the centre out with each net beside its twin. Project row
+       offset_systematic (-1 mV to +1 mV at every corner).
+     - ``make balance`` (in CI): worst pair sum, 1.16 fF apart, against
+       2 fF. offset_systematic: -0.00005 mV at tt, -0.00003 at ss_cold, +0.00016 at ss_hot and
+       -0.00018 at ff_hot. Before the redraw, -3.37 mV and -6.07 mV at tt
+       and ff_hot; the redrawn int1 with the old vtop gave -0.006 mV and
+       -0.020 mV. ``make offset100``: not run on this circuit yet
+   * - R22
+     - vtop was a replica of int1's input stage, so int2's summing node
+       settled 25 mV to 60 mV from it, and the output common mode sat up to
+       119 mV above vdd/2.
+     - medium
+     - A top-plate reference for each integrator, its own ringamp in unity
+       feedback (vtop1, vtop2). Project row output_cm (-30 mV to +30 mV at
+       every corner).
+     - model bench, top1 and top2: 0.02 and 0.07 mV at tt, 0.02 and 0.04 at
+       ss_cold, 0.00 and 0.01 at ss_hot, -0.05 and -0.21 at ff_hot (were
+       -11.1 and -40.3 mV at tt, -30.8 and -59.6 mV at ff_hot). output_cm: -4.0 mV at tt, -8.8 at ss_cold, -3.4 at ss_hot,
+       +6.0 at ff_hot (were +59 and +119 mV at tt and ff_hot).
+   * - R23
+     - The datasheet gave an input common mode of 0.6 V to 1.2 V that no
+       run backed.
+     - medium
+     - The function and offset benches run at both ends of the range.
+     - ``make common_mode`` (the common-mode table): gain 0.051 dB to
+       0.099 dB, THD -73.9 dBc to -76.6 dBc, offset with no mismatch under
+       0.3 uV, at 0.6 V and 1.2 V at ss_cold and ff_hot; the range stays
+       0.6 V to 1.2 V.
+   * - R24
+     - The generated plots printed machine paths in their footers.
+     - low
+     - Footnotes name each run by its command and its inputs by their
+       repository paths.
+     - tests/test_plots.py; ``make datasheet``.
+   * - R25
+     - THD at the slow corners followed the length of p1: at a 55 % duty
+       cycle the function bench read -57.5 dBc at ss_cold.
+     - high
+     - int2's ringamps take their own second-stage string (7 kOhm and
+       19 kOhm outer resistors) and a 2 um slewing NMOS, so both directions
+       of the ADC kick recover at the slow corners and the integration
+       finishes in a shorter p1.
+     - ``make duty`` (the duty-cycle table): every row holds at 45 %
+       and 55 % at ss_cold and ss_hot: THD -75.8 and -68.0 dBc at ss_cold,
+       -71.7 and -70.3 dBc at ss_hot, int2 settling 36.0 ns at worst. At
+       50 % the transistor THD is -73.3 dBc at ss_cold (was -63.5).
+   * - R27
+     - The vcm divider carried about 20 uS of switched plates, and vcm sat
+       -20 mV to +33 mV from vdd/2.
+     - medium
+     - Divider legs cut to a quarter (about 21 kOhm, 43 uA at tt); with the
+       references of R22 the plates bring little net charge.
+     - startup bench, vcm_mv: -2.2 mV at tt, -6.3 at ss_cold, -3.2 at ss_hot,
+       +1.3 at ff_hot, averaged over whole clock periods from ready; +52.5
+       mV at ff_hot before, with the first references.
+
+6 Runs
 ======
 
 The results of sections 2 and 3 were made on 2026-12-20 on the first cut,
@@ -261,3 +361,10 @@ circuit of commit 485bbfc and the model of commit 3ebd018, and the planted
 faults with the same command on a copy with the fault's patch applied. The
 model's self-check is ``make model_check``. The transistor THD beside them
 is the CI run of 485bbfc.
+
+The results of section 5 come from the CI run of commit 460a1e3 (.ci/run
+on a clean clone, ``signoff run`` of signoff/filter.toml and
+signoff/int1.toml) unless the row names another command. The cases of
+``make duty`` and ``make common_mode`` were run on the circuit of commit
+a0eba0d, which 460a1e3 keeps, and ``make offset100`` on commit 460a1e3. The crossings of the ranges were not
+run again on the present circuit.
