@@ -30,7 +30,7 @@ int1 is drawn (layout/int1.py) as two mirrored halves and signed off on its own 
 | noise_stretch | as noise | 200 max (stretch) | 176.1 | 177.9 | 177.9 | 191.4 | 8.6 uVrms | extracted int1 wiring, schematic ringamps, noise |
 | offset | output offset sigma, 24 samples, mV | 5 max at tt | 3.58 | | | | 1.42 mV | extracted int1, offset |
 | (offset, 100 samples) | sigma and its 95 % interval, mean, mV | | not run on this circuit yet | | | | | extracted int1, `make offset100` |
-| offset_systematic | output offset with no mismatch, mV | -1 to 1 | -0.000 | -0.000 | 0.000 | -0.000 | 1.00 mV | extracted int1, offset_systematic |
+| offset_systematic | output offset with no mismatch, mV | -1 to 1 | -0.00005 | -0.00003 | 0.00016 | -0.00018 | 1.00 mV | extracted int1, offset_systematic |
 | stability_int1p, _int1n | worst ripple after slewing, mV | 1 max | 0.018 | 0.011 | 0.129 | 0.165 | 0.83 mV | extracted int1, stability |
 | stability_int2p, _int2n | worst ripple after slewing, mV | 1 max | 0.016 | 0.005 | 0.150 | 0.195 | 0.81 mV | extracted int1, stability |
 | startup | settled after the supply ramp, us | 20 max | 7.75 | 7.75 | 7.75 | 7.75 | 12.2 us | extracted int1, startup |
@@ -103,7 +103,7 @@ What is not met or not built yet is listed in `signoff/pending`, with its reason
 
 ## 2 Use
 
-The project needs ngspice 45, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and the klayout module, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which is not a sign-off.
+The project needs ngspice 45, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with NumPy, pytest, matplotlib and the klayout module, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which is not a sign-off.
 
 The commands are listed in the table below.
 
