@@ -542,9 +542,10 @@ the 40 ns limit.
 
 .. image:: datasheet_settling.png
 
-The output offset over mismatch samples at tt is shown below for the 24
-samples of the offset row and the 100 samples of the offset run, against
-a normal curve of the 5 mV sigma limit. The 100-sample run has not been made on this circuit yet, so the plot still shows the run of commit 485bbfc.
+The output offset over the 24 mismatch samples of the offset row at tt is
+shown below, against a normal curve of the 5 mV sigma limit. The 100-sample
+run of section 6.2 is not drawn in it, because it finished after the plots
+were drawn.
 
 .. image:: datasheet_offset.png
 
