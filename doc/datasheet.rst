@@ -260,7 +260,7 @@ tt only gives its other figures in parentheses, which are not judged.
    * - (not a row)
      - output differential offset, sigma of 100 samples at tt, with its 95 % interval and the mean, mV
      -
-     - not run on this circuit yet
+     - 3.61 (3.17 to 4.20), mean -0.02
      -
      -
      -

@@ -286,7 +286,7 @@ left to the work that draws the reference generator.
        2 fF. offset_systematic: -0.00005 mV at tt, -0.00003 at ss_cold, +0.00016 at ss_hot and
        -0.00018 at ff_hot. Before the redraw, -3.37 mV and -6.07 mV at tt
        and ff_hot; the redrawn int1 with the old vtop gave -0.006 mV and
-       -0.020 mV. ``make offset100``: not run on this circuit yet
+       -0.020 mV. ``make offset100``: sigma 3.61 mV (95 % interval 3.17 mV to 4.20 mV), mean -0.02 mV, was 4.04 mV and -2.85 mV.
    * - R22
      - vtop was a replica of int1's input stage, so int2's summing node
        settled 25 mV to 60 mV from it, and the output common mode sat up to

@@ -29,7 +29,7 @@ int1 is drawn (layout/int1.py) as two mirrored halves and signed off on its own 
 | noise | input-referred noise at 125 C, uVrms (estimate) | 300 max | 176.1 | 177.9 | 177.9 | 191.4 | 108.6 uVrms | extracted int1 wiring, schematic ringamps, noise |
 | noise_stretch | as noise | 200 max (stretch) | 176.1 | 177.9 | 177.9 | 191.4 | 8.6 uVrms | extracted int1 wiring, schematic ringamps, noise |
 | offset | output offset sigma, 24 samples, mV | 5 max at tt | 3.58 | | | | 1.42 mV | extracted int1, offset |
-| (offset, 100 samples) | sigma and its 95 % interval, mean, mV | | not run on this circuit yet | | | | | extracted int1, `make offset100` |
+| (offset, 100 samples) | sigma and its 95 % interval, mean, mV | | 3.61 (3.17 to 4.20), mean -0.02 | | | | | extracted int1, `make offset100` |
 | offset_systematic | output offset with no mismatch, mV | -1 to 1 | -0.00005 | -0.00003 | 0.00016 | -0.00018 | 1.00 mV | extracted int1, offset_systematic |
 | stability_int1p, _int1n | worst ripple after slewing, mV | 1 max | 0.018 | 0.011 | 0.129 | 0.165 | 0.83 mV | extracted int1, stability |
 | stability_int2p, _int2n | worst ripple after slewing, mV | 1 max | 0.016 | 0.005 | 0.150 | 0.195 | 0.81 mV | extracted int1, stability |
