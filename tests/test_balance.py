@@ -15,6 +15,7 @@ import balance  # noqa: E402
 from balance import BalanceError  # noqa: E402
 
 UNBALANCED = ROOT / "tests" / "cases" / "int1_unbalanced.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "int1.spice"
 
 
 def run_balance(path):
@@ -38,6 +39,20 @@ def balanced(tmp_path):
 
 def row(rows, name):
     return next(found for found in rows if found[0] == name)
+
+
+def planted(tmp_path, source, *lines):
+    """A copy of source with capacitor lines added to int1."""
+    text = source.read_text()
+    end = text.index("\n.ends", text.index(".subckt int1"))
+    path = tmp_path / "planted.spice"
+    path.write_text(text[:end] + "".join(f"\n{line}" for line in lines) + text[end:])
+    return path
+
+
+def difference(path, pair):
+    _, differences = balance.compare(balance.read_couplings(path))
+    return next((found[4] for found in differences if found[0] == pair), 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -131,6 +146,137 @@ def test_coupling_that_moves_fails_with_equal_totals(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Classes and their bounds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pair, name", [
+    (("cfbtopp", "p1"), balance.SWITCHED),
+    (("p2d", "sump"), balance.SWITCHED),
+    (("rst", "topn"), balance.SWITCHED),
+    (("cintopn", "xampn_sn"), balance.SWITCHED),
+    (("cinbotp", "p2"), balance.EDGE),
+    (("outn", "slewb"), balance.EDGE),
+    (("p1", "vinp"), balance.EDGE),
+    (("slew", "xampp_x1"), balance.EDGE),
+    (("xampp_sp", "xampp_xps"), balance.EDGE),
+    (("cinbotp", "p2d"), balance.QUIET),
+    (("outp", "rst"), balance.QUIET),
+    (("outn", "sump"), balance.QUIET),
+    (("cfbtopp", "vtop"), balance.QUIET),
+    (("vss", "xampn_sn"), balance.QUIET),
+    (("p2", "xampp_sn"), balance.QUIET),
+])
+def test_coupling_class(pair, name):
+    assert balance.coupling_class(pair) == name
+
+
+def test_switched_bound_holds_the_row_at_ff_hot():
+    # Cfb is 4 cells of 7.75 um: 1.778 fF/um2 and 0.03 fF/um at cap low,
+    # 2.0 fF/um2 and 0.19 fF/um typical
+    cfb_low = 4 * (7.75 ** 2 * 1.778 + 4 * 7.75 * 0.03)
+    cfb_typical = 4 * (7.75 ** 2 * 2.0 + 4 * 7.75 * 0.19)
+    assert balance.SWITCHED_FF * 1.98 / cfb_low * 1e3 <= 1.0
+
+    # 1.75 fF planted from cfbtopp to p1 read +6.22 mV at tt
+    assert 1.75 * 1.8 / cfb_typical * 1e3 == pytest.approx(6.22, rel=0.03)
+
+
+@pytest.fixture
+def base(balanced):
+    """The real extraction when it has been made, else the balanced case."""
+    return EXTRACTED if EXTRACTED.is_file() else balanced
+
+
+def test_planted_top_plate_to_phase_line_fails(tmp_path, base):
+    # 0.5 fF in the P half alone, about +1.8 mV of offset at tt
+    before = difference(base, ("cfbtopp", "p1"))
+    assert abs(before) <= balance.SWITCHED_FF
+    path = planted(tmp_path, base, "Cplant cfbtopp p1 0.5e-15")
+    assert difference(path, ("cfbtopp", "p1")) == pytest.approx(before + 0.5)
+    done = run_balance(path)
+    assert done.returncode == 1
+    assert "top plate to switching couplings differ by more than 0.2 fF" in done.stderr
+
+
+@pytest.mark.parametrize("first, second", [("cfbtopp", "p1"), ("sumn", "p2d"), ("topp", "rst"),
+                                           ("cintopn", "xampn_sp")])
+@pytest.mark.parametrize("farad, passes", [(0.19e-15, True), (0.21e-15, False)])
+def test_switched_bound(tmp_path, balanced, first, second, farad, passes):
+    path = planted(tmp_path, balanced, f"Cplant {first} {second} {farad}")
+    done = run_balance(path)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    if not passes:
+        assert "1 top plate to switching couplings differ by more than 0.2 fF" in done.stderr
+
+
+@pytest.mark.parametrize("first, second", [("outp", "p2"), ("cinbotn", "p1b"), ("vinp", "p1"),
+                                           ("xampn_xps", "slew"), ("ownp", "xampp_sn")])
+@pytest.mark.parametrize("farad, passes", [(0.19e-15, True), (0.21e-15, False)])
+def test_edge_bound(tmp_path, balanced, first, second, farad, passes):
+    path = planted(tmp_path, balanced, f"Cplant {first} {second} {farad}")
+    done = run_balance(path)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    if not passes:
+        assert "1 opening edge couplings differ by more than 0.2 fF" in done.stderr
+
+
+@pytest.mark.parametrize("first, second", [("sump", "vcm"), ("cinbotp", "p2d"), ("outn", "rst"),
+                                           ("cfbtopp", "outn")])
+@pytest.mark.parametrize("farad, passes", [(1.9e-15, True), (2.1e-15, False)])
+def test_quiet_bound(tmp_path, balanced, first, second, farad, passes):
+    # each planted net of a half gives the same amount up to vss, so its total holds
+    text = balanced.read_text()
+    for net in (first, second):
+        old = next((line for line in text.splitlines() if line.split()[1:3] == [net, "vss"]), None)
+        if old:
+            kept = float(old.split()[3]) - farad
+            text = text.replace(old, f"{' '.join(old.split()[:3])} {kept}")
+    balanced.write_text(text)
+    path = planted(tmp_path, balanced, f"Cplant {first} {second} {farad}")
+    rows, _ = balance.compare(balance.read_couplings(path))
+    assert abs(balance.worst(rows)[5]) < 1e-9
+    done = run_balance(path)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    if not passes:
+        assert "quiet couplings differ by more than 2 fF" in done.stderr
+        assert "totals" not in done.stderr
+
+
+@pytest.mark.parametrize("farad, passes", [(0.975e-15, True), (1.025e-15, False)])
+def test_total_bound(tmp_path, balanced, farad, passes):
+    # two quiet couplings of sump, each well inside its own bound
+    path = planted(tmp_path, balanced, f"Cplant0 sump vcm {farad}", f"Cplant1 sump vdd {farad}")
+    done = run_balance(path)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    if not passes:
+        assert done.stderr.strip() == "balance.py: 1 totals differ by more than 2 fF"
+
+
+@pytest.mark.parametrize("farad, passes", [(0.095e-15, True), (0.105e-15, False)])
+def test_switching_summed_bound(tmp_path, balanced, farad, passes):
+    # one coupling of each switching class, each inside 0.2 fF, in either half
+    path = planted(tmp_path, balanced, f"Cplant0 cfbtopp p1 {farad}", f"Cplant1 outn p2 {farad}")
+    done = run_balance(path)
+    assert f"switching, summed = {2 * farad * 1e15:.3f} fF" in done.stdout
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    if not passes:
+        assert done.stderr.strip() == ("balance.py: the switching couplings differ by 0.210 fF summed, "
+                                       "more than 0.2 fF")
+
+
+@pytest.mark.parametrize("larger, smaller, shown", [
+    ("cfbtopp p2d", "cintopn p1", "cfbtopp p2d against cfbtopn p2d, 0.090 fF"),
+    ("cintopn p1", "cfbtopp p2d", "cintopp p1 against cintopn p1, -0.090 fF"),
+])
+def test_worst_of_a_class_in_either_order(tmp_path, balanced, larger, smaller, shown):
+    path = planted(tmp_path, balanced, f"Cplant0 {larger} 0.09e-15", f"Cplant1 {smaller} 0.06e-15")
+    done = run_balance(path)
+    assert done.returncode == 0, done.stderr
+    assert f"worst top plate to switching = {shown} (bound 0.2 fF)" in done.stdout
+    assert "switching, summed = 0.150 fF" in done.stdout
+
+
+# ----------------------------------------------------------------------------
 # Missing or garbled input
 # ----------------------------------------------------------------------------
 
@@ -167,3 +313,44 @@ def test_netlist_without_wiring_fails(tmp_path):
     done = run_balance(path)
     assert done.returncode == 1
     assert "no wiring capacitance" in done.stderr
+
+
+def test_cut_short_netlist_fails(tmp_path, base):
+    text = base.read_text()
+    path = tmp_path / "int1.spice"
+    path.write_text(text[:text.index("\n.ends")])
+    done = run_balance(path)
+    assert done.returncode == 1
+    assert "no .ends" in done.stderr
+
+
+def test_binary_netlist_fails(tmp_path):
+    path = tmp_path / "int1.spice"
+    path.write_bytes(bytes(range(256)) * 8)
+    done = run_balance(path)
+    assert done.returncode == 1
+    assert "no subcircuit int1" in done.stderr
+
+
+def test_net_without_role_fails(tmp_path, balanced):
+    path = planted(tmp_path, balanced, "Cplant sump a_120_340# 0.1e-15")
+    done = run_balance(path)
+    assert done.returncode == 1
+    assert "net a_120_340# has no role" in done.stderr
+
+
+def test_netlist_without_switching_couplings_fails(tmp_path, balanced):
+    lines = balanced.read_text().splitlines()
+    text = "\n".join(line for line in lines if not (line.startswith("Cw") and " p2 " in line))
+    path = tmp_path / "int1.spice"
+    path.write_text(text + "\n")
+    done = run_balance(path)
+    assert done.returncode == 1
+    assert "no coupling in class top plate to switching" in done.stderr
+
+
+def test_unknown_block_fails(balanced):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "balance.py"), str(balanced), "int3"],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "no net lists for int3" in done.stderr
