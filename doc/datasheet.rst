@@ -555,8 +555,11 @@ were drawn.
 int1 is drawn as one half placed twice, mirrored about the centre line,
 with its capacitor array above the ringamps and switches. It measures
 237.0 um by 435.5 um (103,196 um2), and is checked by DRC and LVS and
-extracted in signoff/int1.toml. Every P net of its extraction and its N twin
-agree within 2 fF (``make balance``, in CI), and the worst pair, the summing
-nodes, differs by 1.16 fF. The plot below is drawn by ``make layout``.
+extracted in signoff/int1.toml. Every coupling of its extraction agrees
+with its mirror image in the other half within the bound of its class
+(``make balance``, in CI). On commit ffdb86a the couplings of the top
+plates and summing nodes to the switching lines are equal in both halves,
+and the worst pair, the summing nodes, differs by 1.16 fF in total. The
+plot below is drawn by ``make layout``.
 
 .. image:: int1_layout.png

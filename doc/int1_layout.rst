@@ -150,9 +150,59 @@ the left, measured 227.9 um x 451.1 um (102801 um2), had 5072 fF of wiring
 and settled in 36.4 ns at ss_hot.
 
 ``make balance`` extracts int1 and compares every P net with its N twin,
-both in total wiring capacitance and coupling by coupling, and fails when
-any of them differ by more than 2 fF. The totals are compared in the table
-below, for the previous layout and this one.
+both in total wiring capacitance and coupling by coupling. Each coupling is
+set against its mirror image in the other half and held to the bound of its
+class, which follows from the roles of its two nets as the table below
+gives. The couplings of both switching classes are also held to 0.2 fF
+summed, because their offsets add, and each total is held to 2 fF.
+
+======================  ==============================================  ======
+Class                   Couplings                                       Bound
+======================  ==============================================  ======
+top plate to switching  sum, top, cintop and cfbtop against the phase   0.2 fF
+                        lines, rst, rstb, slew, slewb, slewm and the
+                        ringamps' sn and sp
+opening edge            out, cinbot, cfbbot, own, cross, vin, v2 and    0.2 fF
+                        the ringamps' inner nets against p1, p1b, p2,
+                        p2b, slew, slewb, slewm, sn and sp
+quiet                   every other coupling, such as any net against   2 fF
+                        vdd, vss, vcm or vtop, nets of the halves
+                        against each other, and nets outside the
+                        summing network against p1d, p1db, p2d, p2db,
+                        rst and rstb
+======================  ==============================================  ======
+
+A top plate is at vtop when p1 ends and at the summing node when p2 ends,
+so a coupling to a switching line hands int1's summing node the coupling
+times the line's swing every cycle. int1 must balance that charge at DC
+against Cfb, so the output offset is the coupling's difference times vdd
+over Cfb, 0.92 mV for 0.2 fF at 1.98 V with Cfb at cap low (431 fF). The
+edge that opens the top plates kicks the other nets of a half, and the kick
+reaches the top plates by capacitive division, so at most in full. The
+ringamps' inner nets reach them through the ringamp's gain instead, and no
+simulation has yet shown that 0.2 fF is enough for them. A DC net moves
+little between the instants at which the top plates open, and vtop1 sits
+within 0.05 mV of the summing node. The delayed phases move the bottom
+plates and outputs only once the top plates are open, or early in a phase
+that settles them out. A coupling across the halves takes the class of its
+two nets, because at zero input each net has its twin's level.
+
+The worst difference in each class is given in the table below
+(``make balance`` on commit ffdb86a). The couplings of the top plates and
+summing nodes to the switching lines are equal in both halves to the last
+digit of the extraction.
+
+======================  =========  ===========  ===================================
+Class                   Worst      Summed       Nets of the worst
+======================  =========  ===========  ===================================
+top plate to switching  0.000 fF   0.000 fF     every one equal
+opening edge            -0.045 fF  0.079 fF     cinbotp and cinbotn to slewm
+quiet                   0.990 fF   not bounded  sump and sumn to vss
+totals                  1.16 fF    not bounded  sump and sumn
+======================  =========  ===========  ===================================
+
+The totals are compared in the table below, for the previous layout and
+this one.
 
 ========  ==================  ==================
 Twins     Previous, P / N     This layout, P / N
@@ -171,10 +221,8 @@ xps       12.4 / 12.8 fF      12.8 / 12.8 fF
 xns       12.4 / 13.7 fF      13.7 / 13.7 fF
 ========  ==================  ==================
 
-The largest remaining difference is 1.16 fF, on the summing nodes, and the
-largest difference of one coupling is 0.99 fF (sump and sumn to vss). The
-ringamps' inner nets agree to 0.01 fF, and xns to xps couples 1.46 fF in
-both halves, against 0.14 fF and 1.46 fF before.
+The ringamps' inner nets agree to 0.01 fF, and xns to xps couples 1.46 fF
+in both halves, against 0.14 fF and 1.46 fF before.
 
 With no mismatch and the inputs shorted at 0.9 V, the filter with the
 extracted int1 reads the output offsets in the table below
