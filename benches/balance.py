@@ -207,7 +207,7 @@ def twin(net, nets=INT1):
 def role(net, nets=INT1):
     found = split(net, nets)
     if found is not None:
-        base, half = found
+        base = found[0]
         if base in nets.summing:
             return "summing"
         if base in nets.ringamp_switched:
