@@ -111,10 +111,23 @@ cwire4 out4 0 0.1p
 * Static transfer, unity feedback through a level shift
 * ----------------------------------------------------------------------------
 
-vdd5   supply5 0 {vdd}
-rdd5   supply5 vdd5 1
-vshift out5 in5 0
-xamp5  in5 out5 on off vdd5 0 ringamp wn1=16 ln1=2
+* int1's ringamp (5) and int2's (8), slewing pairs on as when integrating.
+* One swept source moves both outputs. Each offset source is set to vcm less
+* its own trip point after the first operating point, so both sweeps are
+* centred on vcm.
+vsweep   sweep 0 0
+
+vdd5     supply5 0 {vdd}
+rdd5     supply5 vdd5 1
+eshift5  out5 mid5 sweep 0 1
+voffset5 mid5 in5 0
+xamp5    in5 out5 on off vdd5 0 ringamp wn1=16 ln1=2
+
+vdd8     supply8 0 {vdd}
+rdd8     supply8 vdd8 1
+eshift8  out8 mid8 sweep 0 1
+voffset8 mid8 in8 0
+xamp8    in8 out8 on off vdd8 0 ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 
 * ----------------------------------------------------------------------------
 * int2 holding with the ADC kick, output high (6) and low (7)
@@ -163,11 +176,17 @@ set failed = 0
 
 op
 let vtrip = v(in5)
+let vtrip2 = v(in8)
+let offset5 = v(cm) - vtrip
+let offset8 = v(cm) - vtrip2
 let gm_n = @m.xamp5.xmn1.msky130_fd_pr__nfet_01v8[gm]
 let gm_p = @m.xamp5.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_ratio = gm_p/gm_n
 set vtrip = "$&vtrip"
+set vtrip2 = "$&vtrip2"
 set gm_ratio = "$&gm_ratio"
+alter voffset5 dc = $&offset5
+alter voffset8 dc = $&offset8
 
 * Threshold sigma of each device from the kit's slope over sqrt(W L),
 * referred to the input by its gm over the input pair's gm. A second-stage
@@ -198,7 +217,7 @@ let trip_sigma_uv = sqrt(sigma_n1_uv^2 + sigma_p1_uv^2 + sigma_cn_uv^2 + sigma_c
 * Transient
 * ----------------------------------------------------------------------------
 
-save v(in1) v(out1) v(in2) v(out2) v(out3) v(out4) i(vdd1) v(in5) v(out5) v(cm) v(out6) v(out7)
+save v(in1) v(out1) v(in2) v(out2) v(out3) v(out4) i(vdd1) v(in5) v(out5) v(in8) v(out8) v(cm) v(out6) v(out7)
 tran 20p 3.4u 0 0.1n
 
 * Settling and end-of-phase points, int1 then int2, each step up then down.
@@ -295,13 +314,18 @@ let ring_hold2_mv = max(ring_high, ring_low)*1e3
 * Static transfer
 * ----------------------------------------------------------------------------
 
-* Tighten the tolerances because the input moves only microvolts over the sweep.
-option reltol=1e-7 abstol=1e-15 vntol=1e-10
-let sweep_low = v(cm)[0] - 0.45 - $vtrip
-let sweep_high = v(cm)[0] + 0.45 - $vtrip
-dc vshift $&sweep_low $&sweep_high 1m
+* Tighten the tolerances because the input moves only microvolts over the
+* sweep. The run's HSPICE compatibility mode solves every point of a DC
+* sweep afresh by gmin stepping, and at ss_cold some points never reach a
+* reltol of 1e-7 and stall in a transient operating point, so reltol is
+* 1e-6 (design note "Ringamp block bench stalls at ss_cold").
+option reltol=1e-6 abstol=1e-15 vntol=1e-10
+dc vsweep -0.45 0.45 1m
 
-let input = v(in5) - $vtrip
+let input1 = v(in5) - $vtrip
+let output1 = v(out5)
+let input2 = v(in8) - $vtrip2
+let output2 = v(out8)
 
 * int1 residual, from above after the rising step and from below after the
 * falling one, against the static input for the same output
@@ -311,7 +335,7 @@ let residual = vector(2)
 foreach case 0 1
   let target = vout_end[$case]
   let vstatic = 1e99
-  meas dc vstatic find input when v(out5)=$&target
+  meas dc vstatic find input1 when output1=$&target
   if vstatic > 1e98
     echo "ERROR: static input for case $case not found"
     set failed = 1
@@ -321,27 +345,33 @@ end
 let residual_pos_uv = residual[0]
 let residual_neg_uv = residual[1]
 
-* gain over 40 mV of output around each point
+* gain over 40 mV of output around mid-swing and 0.35 V each side, int1's
+* ringamp then int2's
 let vcm = v(cm)[0]
-let gain = vector(3)
+let gain = vector(6)
 let point = 0
-foreach shift 0 -0.35 0.35
-  let target_low = vcm + $shift - 0.02
-  let target_high = vcm + $shift + 0.02
-  let vlow = 1e99
-  let vhigh = 1e99
-  meas dc vlow  find input when v(out5)=$&target_low
-  meas dc vhigh find input when v(out5)=$&target_high
-  if vlow > 1e98 | vhigh > 1e98
-    echo "ERROR: gain at $shift V not measured"
-    set failed = 1
+foreach stage 1 2
+  foreach shift 0 -0.35 0.35
+    let target_low = vcm + $shift - 0.02
+    let target_high = vcm + $shift + 0.02
+    let vlow = 1e99
+    let vhigh = 1e99
+    meas dc vlow  find input$stage when output$stage=$&target_low
+    meas dc vhigh find input$stage when output$stage=$&target_high
+    if vlow > 1e98 | vhigh > 1e98
+      echo "ERROR: gain of int$stage's ringamp at $shift V not measured"
+      set failed = 1
+    end
+    let gain[point] = 20*log10(0.04/abs(vhigh - vlow))
+    let point = point + 1
   end
-  let gain[point] = 20*log10(0.04/abs(vhigh - vlow))
-  let point = point + 1
 end
-let gain_mid_db = gain[0]
-let gain_lo_db = gain[1]
-let gain_hi_db = gain[2]
+let gain_int1_mid_db = gain[0]
+let gain_int1_lo_db = gain[1]
+let gain_int1_hi_db = gain[2]
+let gain_int2_mid_db = gain[3]
+let gain_int2_lo_db = gain[4]
+let gain_int2_hi_db = gain[5]
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -369,9 +399,12 @@ let gain_x1 = op1.gain_x1
 
 echo "residual_pos_uv = $&residual_pos_uv"
 echo "residual_neg_uv = $&residual_neg_uv"
-echo "gain_mid_db = $&gain_mid_db"
-echo "gain_lo_db = $&gain_lo_db"
-echo "gain_hi_db = $&gain_hi_db"
+echo "gain_int1_mid_db = $&gain_int1_mid_db"
+echo "gain_int1_lo_db = $&gain_int1_lo_db"
+echo "gain_int1_hi_db = $&gain_int1_hi_db"
+echo "gain_int2_mid_db = $&gain_int2_mid_db"
+echo "gain_int2_lo_db = $&gain_int2_lo_db"
+echo "gain_int2_hi_db = $&gain_int2_hi_db"
 echo "gm_ratio = $gm_ratio"
 echo "trip_v = $vtrip"
 echo "gain_x1 = $&gain_x1"
