@@ -7,13 +7,17 @@
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is an estimate: 2kT/C charge a cycle on every
 switched capacitor, plus each ringamp's noise spectrum on its summing node,
-taken by .noise from 1 Hz to 10 GHz at its settled operating point in the
+taken by .noise from 1 mHz to 10 GHz at its settled operating point in the
 network it sits in when that node is sampled. Each summing node is sampled
 once a period, so its spectrum is shaped by the node's transfer to V2 from
-the loop's charge equations and folded at the clock into 0 to 5 MHz. Noise
-below 1 Hz is left out. Every term is printed on its own, with its part from
-summing-node frequencies below 1 MHz (flicker), and the whole estimate is
-also given from 1 Hz to 20 kHz.
+the loop's charge equations and folded at the clock into 0 to 5 MHz. Every
+term is printed on its own, with its part from summing-node frequencies
+below 1 MHz (flicker), and the whole estimate is also given up to 20 kHz.
+
+The band starts at 1 mHz, about 17 minutes of observation, and each figure
+is printed from 1 Hz as well. What lies below 1 mHz is offset drift: it is
+given as the flicker noise referred to the input in the decade below 1 mHz,
+from the power law that the ringamp terms follow over the decade above it.
 """
 
 import math
@@ -35,11 +39,17 @@ UNIT_PATTERN = re.compile(r"cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)")
 WIRE_PATTERN = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-SPECTRUM_FROM_HZ = 1.0
+SPECTRUM_FROM_HZ = 1e-3
 SPECTRUM_TO_HZ = 10e9
+COMPARISON_FROM_HZ = 1.0
 FLICKER_BELOW_HZ = 1e6
 NARROW_BAND_HZ = 20e3
-FOLD_POINTS = 1000
+FOLD_POINTS = 1500
+
+# drift: power law fitted over the decade above the band's start
+DRIFT_FIT_POINTS = 41
+DRIFT_EXPONENTS = (0.5, 1.5)
+DRIFT_FIT_TOLERANCE = 0.05
 
 # Nets joined to int1's summing node and output while it integrates (p2), so
 # their coupling to those nets carries no charge in that network.
@@ -198,7 +208,7 @@ def farad_text(value):
 
 def read_spectrum(path):
     """Frequency and density in V^2/Hz of an onoise_spectrum written by
-    wrdata, which must run from 1 Hz to 10 GHz."""
+    wrdata, which must run from 1 mHz to 10 GHz."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path.name}: no noise spectrum written")
@@ -330,7 +340,9 @@ def amplitude(spectrum):
 
     def at(source_hz):
         source_hz = np.asarray(source_hz, dtype=float)
-        inside = (source_hz >= frequency[0]) & (source_hz <= frequency[-1])
+        # wrdata's digits can put an end point a rounding inside the band
+        inside = ((source_hz >= frequency[0] * (1 - 1e-9))
+                  & (source_hz <= frequency[-1] * (1 + 1e-9)))
         result = np.zeros(source_hz.shape)
         result[inside] = np.exp(np.interp(np.log(source_hz[inside]), log_frequency, log_amplitude))
         return result
@@ -367,7 +379,9 @@ def gain_ratio(network):
     ringamp's input noise through the capacitive divider alone."""
     frequency, summing = network["sum"]
     _, output = network["out"]
-    low = frequency <= 1e3
+    # Below about 30 mHz the deck's 1 TOhm bias resistor, not the feedback
+    # capacitor, sets the divider, so the ratio is read from 1 Hz up.
+    low = (frequency >= 1.0) & (frequency <= 1e3)
     ratio = float(np.median(np.sqrt(output[low] / summing[low])))
     if not 1.0 < ratio < 10.0:
         raise NoiseError(f"output over summing-node noise is {ratio:.3g} at low frequency")
@@ -456,6 +470,37 @@ def terms(cells, unit_farad, kelvin, held, hold_ratio, spectra, low_hz=SPECTRUM_
     return result, flicker
 
 
+def drift(cells, unit_farad, held, hold_ratio, spectra, start_hz=SPECTRUM_FROM_HZ,
+          clock_hz=CLOCK_HZ):
+    """Output variance of one half from the ringamp terms of the total in the
+    decade below start_hz, and the exponent of the power law K f^-a fitted to
+    their output density over the decade above it. The filter's DC gain is
+    unity, so at these frequencies the output is also the input. The density
+    must follow a flicker law there, or the extrapolation means nothing."""
+    powers = ringamp_powers(cells, unit_farad, held, hold_ratio, spectra, clock_hz)
+    frequency = np.geomspace(start_hz, 10.0 * start_hz, DRIFT_FIT_POINTS)
+    density = powers["ringamp_int1"](frequency) + powers["ringamp_int2_adc"](frequency)
+    if not np.all(np.isfinite(density)) or np.any(density <= 0.0):
+        raise NoiseError(f"ringamp noise density not positive from {start_hz:g} Hz to "
+                         f"{10 * start_hz:g} Hz")
+    slope, intercept = np.polyfit(np.log(frequency), np.log(density), 1)
+    fitted = np.exp(intercept + slope * np.log(frequency))
+    if np.max(np.abs(fitted / density - 1.0)) > DRIFT_FIT_TOLERANCE:
+        raise NoiseError(f"ringamp noise from {start_hz:g} Hz to {10 * start_hz:g} Hz "
+                         "does not follow a power law")
+    exponent = -slope
+    if not DRIFT_EXPONENTS[0] <= exponent <= DRIFT_EXPONENTS[1]:
+        raise NoiseError(f"ringamp noise falls as f^-{exponent:.2f} above {start_hz:g} Hz, "
+                         "not as flicker")
+    coefficient = math.exp(intercept)
+    low = start_hz / 10.0
+    if abs(exponent - 1.0) < 1e-9:
+        variance = coefficient * math.log(start_hz / low)
+    else:
+        variance = coefficient * (start_hz ** (1.0 - exponent) - low ** (1.0 - exponent)) / (1.0 - exponent)
+    return variance, exponent
+
+
 def microvolts(variance):
     """Differential rms of two independent halves: unity DC gain refers it to
     the input."""
@@ -492,25 +537,39 @@ def main():
     held = held_capacitance(cells, unit_farad, nets, spectra)
     hold_ratio = gain_ratio(spectra["int2_hold"])
 
-    whole, flicker = terms(cells, unit_farad, kelvin, held, hold_ratio, spectra)
-    narrow, _ = terms(cells, unit_farad, kelvin, held, hold_ratio, spectra, high_hz=NARROW_BAND_HZ)
+    # every figure from 1 mHz, then from 1 Hz beside it
+    bands = []
+    for low_hz in (SPECTRUM_FROM_HZ, COMPARISON_FROM_HZ):
+        figures = {}
+        for label, network in spectra.items():
+            frequency, density = network["sum"]
+            band = frequency >= low_hz * (1 - 1e-9)
+            figures[f"ringamp_{label}_sum"] = math.sqrt(np.trapezoid(density[band], frequency[band])) * 1e6
+        whole, flicker = terms(cells, unit_farad, kelvin, held, hold_ratio, spectra, low_hz=low_hz)
+        narrow, _ = terms(cells, unit_farad, kelvin, held, hold_ratio, spectra, low_hz=low_hz,
+                          high_hz=NARROW_BAND_HZ)
+        for name, variance in whole.items():
+            if name != "total":
+                figures[name] = microvolts(variance)
+        for name, variance in flicker.items():
+            figures[f"{name}_flicker"] = microvolts(variance)
+        figures["noise_20k"] = microvolts(narrow["total"])
+        figures["output"] = microvolts(whole["total"])
+        bands.append(figures)
+    below, exponent = drift(cells, unit_farad, held, hold_ratio, spectra)
 
     print(f"spectrum_from_hz = {SPECTRUM_FROM_HZ:g}")
+    print(f"comparison_from_hz = {COMPARISON_FROM_HZ:g}")
     print(f"flicker_below_hz = {FLICKER_BELOW_HZ:g}")
     print(f"unit_ff = {unit_farad * 1e15:.2f}")
     for label, value in zip(("int1", "int2"), held):
         print(f"held_{label}_pf = {value * 1e12:.3f}")
     print(f"hold_ratio = {hold_ratio:.3f}")
-    for label, network in spectra.items():
-        frequency, density = network["sum"]
-        print(f"ringamp_{label}_sum_uvrms = {math.sqrt(np.trapezoid(density, frequency)) * 1e6:.1f}")
-    for name, variance in whole.items():
-        if name != "total":
-            print(f"{name}_uvrms = {microvolts(variance):.1f}")
-    for name, variance in flicker.items():
-        print(f"{name}_flicker_uvrms = {microvolts(variance):.1f}")
-    print(f"noise_20k_uvrms = {microvolts(narrow['total']):.1f}")
-    print(f"output_uvrms = {microvolts(whole['total']):.1f}")
+    for name in bands[0]:
+        print(f"{name}_uvrms = {bands[0][name]:.1f}")
+        print(f"{name}_from_1hz_uvrms = {bands[1][name]:.1f}")
+    print(f"drift_exponent = {exponent:.3f}")
+    print(f"input_drift_per_decade_uvrms = {microvolts(below):.2f}")
     return 0
 
 

@@ -23,14 +23,16 @@ UNIT = 0.125e-12
 HELD = (6.8e-12, 2.9e-12)
 CLOCK = loop.CLOCK_HZ
 
-# 1/f plus white, in V^2/Hz: 1 uV/rtHz at 1 Hz, a 10 nV/rtHz floor
+# 1/f plus white, in V^2/Hz: 1 uV/rtHz at 1 Hz, a 10 nV/rtHz floor, from 1 mHz
 FLICKER = 1e-12
 WHITE = 1e-16
+START = noise.SPECTRUM_FROM_HZ
 
 
-def one_over_f_plus_white(top_hz, points_per_decade=400, flicker=FLICKER, white=WHITE):
-    frequency = np.geomspace(1.0, top_hz, int(round(math.log10(top_hz) * points_per_decade)) + 1)
-    return frequency, flicker / frequency + white
+def one_over_f_plus_white(top_hz, points_per_decade=400, flicker=FLICKER, white=WHITE, exponent=1.0):
+    decades = math.log10(top_hz / START)
+    frequency = np.geomspace(START, top_hz, int(round(decades * points_per_decade)) + 1)
+    return frequency, flicker / frequency ** exponent + white
 
 
 def unity(source_hz):
@@ -38,7 +40,7 @@ def unity(source_hz):
 
 
 def silent(top_hz=noise.SPECTRUM_TO_HZ):
-    frequency = np.geomspace(1.0, top_hz, 101)
+    frequency = np.geomspace(START, top_hz, 131)
     return frequency, np.full(frequency.shape, 1e-40)
 
 
@@ -48,11 +50,11 @@ def silent(top_hz=noise.SPECTRUM_TO_HZ):
 
 def test_whole_band_of_one_over_f_plus_white():
     # every source lands somewhere in 0 to fs/2, so the variance is the
-    # spectrum's own integral: K ln(f2/f1) + W (f2 - f1)
+    # spectrum's own integral from 1 mHz: K ln(f2/f1) + W (f2 - f1)
     top = 20.5 * CLOCK
     level = noise.amplitude(one_over_f_plus_white(top))
-    result = noise.fold(lambda f: level(f) ** 2, 1.0, CLOCK / 2, top)
-    expected = FLICKER * math.log(top / 1.0) + WHITE * (top - 1.0)
+    result = noise.fold(lambda f: level(f) ** 2, START, CLOCK / 2, top)
+    expected = FLICKER * math.log(top / START) + WHITE * (top - START)
     assert result == pytest.approx(expected, rel=1e-3)
 
 
@@ -60,7 +62,7 @@ def test_narrow_band_of_one_over_f_plus_white():
     # output band f_l to f_h: the baseband part, then both sidebands of each
     # of the 20 harmonics k fs, each a log for the 1/f part and 2 W (f_h - f_l)
     top = 20.5 * CLOCK
-    low, high = 1.0, 20e3
+    low, high = START, 20e3
     level = noise.amplitude(one_over_f_plus_white(top))
     result = noise.fold(lambda f: level(f) ** 2, low, high, top)
     expected = FLICKER * math.log(high / low) + WHITE * (high - low)
@@ -79,14 +81,14 @@ def test_white_through_a_sampled_difference():
     top = periods * CLOCK
     level = noise.amplitude(one_over_f_plus_white(top, flicker=0.0))
     difference = lambda f: np.abs(1 - np.exp(-2j * np.pi * f / CLOCK)) ** 2  # noqa: E731
-    result = noise.fold(lambda f: difference(f) * level(f) ** 2, 1.0, CLOCK / 2, top)
+    result = noise.fold(lambda f: difference(f) * level(f) ** 2, START, CLOCK / 2, top)
     assert result == pytest.approx(2 * WHITE * top, rel=1e-3)
 
 
 def test_white_charge_matches_impulse_energy():
     for index, charges in ((0, (1.0, 0.0)), (1, (0.0, 1.0))):
         gain = lambda f, index=index: loop.charge_transfer(CELLS, UNIT, f)[index]  # noqa: E731
-        folded = noise.fold(noise.white_charge(1.0, gain), 1.0, CLOCK / 2, CLOCK / 2)
+        folded = noise.fold(noise.white_charge(1.0, gain), START, CLOCK / 2, CLOCK / 2)
         assert folded == pytest.approx(loop.output_variance(CELLS, UNIT, *charges), rel=1e-3)
 
 
@@ -134,7 +136,7 @@ def test_first_ringamp_term_in_a_low_band():
     # 2.5^2 (K ln(f_h/f_l) + W (f_h - f_l)) plus the white folded from the
     # sidebands of every harmonic up to 10 GHz, 2 W (f_h - f_l) each
     top = noise.SPECTRUM_TO_HZ
-    low, high = 1.0, 1e3
+    low, high = START, 1e3
     result, _ = noise.terms(CELLS, UNIT, 398.15, HELD, 1.1,
                             spectra(first=one_over_f_plus_white(top, 40)), high_hz=high)
     sidebands = 2 * int(top / CLOCK) - 1
@@ -152,7 +154,7 @@ def test_second_ringamp_flicker_cancels_at_the_adc():
     same = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, white=0.0)
     result, flicker = noise.terms(CELLS, UNIT, 398.15, HELD, 1.1,
                                   spectra(second=same, holding=same), high_hz=100.0)
-    assert result["ringamp_adc"] == pytest.approx(1.1 ** 2 * FLICKER * math.log(100.0), rel=1e-2)
+    assert result["ringamp_adc"] == pytest.approx(1.1 ** 2 * FLICKER * math.log(100.0 / START), rel=1e-2)
     assert result["ringamp_int2"] == pytest.approx(result["ringamp_adc"], rel=1e-2)
     assert result["ringamp_int2_adc"] < 1e-3 * result["ringamp_adc"]
     assert flicker["ringamp_int2_adc"] <= result["ringamp_int2_adc"] * (1 + 1e-9)
@@ -177,6 +179,60 @@ def test_ktc_terms_scale_with_temperature():
     assert math.sqrt(base["ktc_int1"]) == pytest.approx(44e-6 * math.sqrt(10 / 8), rel=0.05)
 
 
+def test_band_from_one_hertz_leaves_out_three_decades_of_flicker():
+    # int1's node reaches V2 with 2.5 at low frequency, so starting at 1 Hz
+    # drops 2.5^2 K ln(1 Hz / 1 mHz) from the low band
+    low_band = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, white=0.0)
+    from_start, _ = noise.terms(CELLS, UNIT, 398.15, HELD, 1.1, spectra(first=low_band), high_hz=1e3)
+    from_second, _ = noise.terms(CELLS, UNIT, 398.15, HELD, 1.1, spectra(first=low_band),
+                                 low_hz=noise.COMPARISON_FROM_HZ, high_hz=1e3)
+    lost = from_start["ringamp_int1"] - from_second["ringamp_int1"]
+    assert lost == pytest.approx(2.5 ** 2 * FLICKER * math.log(1.0 / START), rel=1e-2)
+
+
+# ----------------------------------------------------------------------------
+# Drift below the band
+# ----------------------------------------------------------------------------
+
+def test_drift_of_one_over_f_is_a_decade_of_its_flicker():
+    # 2.5^2 K ln 10 a half in the decade below 1 mHz, 5.37 uVrms differential
+    low_band = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, white=0.0)
+    variance, exponent = noise.drift(CELLS, UNIT, HELD, 1.1, spectra(first=low_band))
+    assert exponent == pytest.approx(1.0, abs=1e-3)
+    assert variance == pytest.approx(2.5 ** 2 * FLICKER * math.log(10.0), rel=1e-3)
+    assert noise.microvolts(variance) == pytest.approx(5.37, abs=0.01)
+
+
+def test_drift_follows_the_fitted_exponent():
+    # K f^-0.8 gives K (f1^0.2 - f0^0.2) / 0.2 over the decade f0 to f1
+    low_band = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, white=0.0, exponent=0.8)
+    variance, exponent = noise.drift(CELLS, UNIT, HELD, 1.1, spectra(first=low_band))
+    expected = 2.5 ** 2 * FLICKER * (START ** 0.2 - (START / 10) ** 0.2) / 0.2
+    assert exponent == pytest.approx(0.8, abs=1e-3)
+    assert variance == pytest.approx(expected, rel=1e-3)
+
+
+def test_drift_of_white_noise_fails():
+    flat = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, flicker=0.0)
+    with pytest.raises(noise.NoiseError, match="not as flicker"):
+        noise.drift(CELLS, UNIT, HELD, 1.1, spectra(first=flat))
+
+
+def test_drift_of_a_bent_spectrum_fails():
+    frequency, density = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40, white=0.0)
+    density = np.where(frequency < 3e-3, 10 * density, density)
+    with pytest.raises(noise.NoiseError, match="power law"):
+        noise.drift(CELLS, UNIT, HELD, 1.1, spectra(first=(frequency, density)))
+
+
+def test_drift_without_spectrum_below_one_hertz_fails():
+    frequency, density = one_over_f_plus_white(noise.SPECTRUM_TO_HZ, 40)
+    late = frequency >= 1.0
+    nothing = {label: {"sum": (frequency[late], density[late])} for label in ("int1", "int2", "int2_hold")}
+    with pytest.raises(noise.NoiseError, match="not positive"):
+        noise.drift(CELLS, UNIT, HELD, 1.1, nothing)
+
+
 # ----------------------------------------------------------------------------
 # Planted slips
 # ----------------------------------------------------------------------------
@@ -184,8 +240,8 @@ def test_ktc_terms_scale_with_temperature():
 def test_doubled_spectrum_is_caught():
     top = 20.5 * CLOCK
     level = noise.amplitude(one_over_f_plus_white(top))
-    expected = FLICKER * math.log(top) + WHITE * (top - 1.0)
-    doubled = noise.fold(lambda f: 2 * level(f) ** 2, 1.0, CLOCK / 2, top)
+    expected = FLICKER * math.log(top / START) + WHITE * (top - START)
+    doubled = noise.fold(lambda f: 2 * level(f) ** 2, START, CLOCK / 2, top)
     assert doubled != pytest.approx(expected, rel=1e-3)
 
 
@@ -213,15 +269,15 @@ def write_spectrum(path, frequency, amplitude, header=" frequency       onoise_s
 
 
 def ngspice_grid():
-    return np.logspace(0, 10, 401)
+    return np.logspace(-3, 10, 521)
 
 
 def test_spectrum_read_back(tmp_path):
     frequency = ngspice_grid()
     write_spectrum(tmp_path / "s.txt", frequency, 1e-6 / np.sqrt(frequency))
     read_frequency, density = noise.read_spectrum(tmp_path / "s.txt")
-    assert read_frequency[0] == pytest.approx(1.0)
-    assert density[0] == pytest.approx(1e-12, rel=1e-6)
+    assert read_frequency[0] == pytest.approx(1e-3)
+    assert density[0] == pytest.approx(1e-9, rel=1e-6)
 
 
 def test_missing_spectrum_fails(tmp_path):
@@ -229,12 +285,12 @@ def test_missing_spectrum_fails(tmp_path):
         noise.read_spectrum(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("slip", ["text", "nan", "negative", "header", "from_1k", "to_1g", "short_row"])
+@pytest.mark.parametrize("slip", ["text", "nan", "negative", "header", "from_1hz", "to_1g", "short_row"])
 def test_garbled_spectrum_fails(tmp_path, slip):
     frequency = ngspice_grid()
     amplitude = 1e-6 / np.sqrt(frequency)
     header = " frequency       onoise_spectrum"
-    if slip == "from_1k":
+    if slip == "from_1hz":
         frequency, amplitude = frequency[120:], amplitude[120:]
     elif slip == "to_1g":
         frequency, amplitude = frequency[:-40], amplitude[:-40]
@@ -265,7 +321,7 @@ def test_run_that_writes_no_spectrum_fails(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     for node in ("sum", "out"):
-        write_spectrum(tmp_path / f"noise_int1_{node}.txt", ngspice_grid(), np.full(401, 1e-8))
+        write_spectrum(tmp_path / f"noise_int1_{node}.txt", ngspice_grid(), np.full(521, 1e-8))
     network = {"feedback": 46, "inputs": 9, "load": 8, "sum_wire": "140f", "out_wire": "240f"}
     with pytest.raises(noise.NoiseError, match="no noise spectrum"):
         noise.ringamp_noise(tmp_path, "int1", "header.spice", "cells.spice", network, ("7.75", "7.75"))
