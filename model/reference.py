@@ -52,20 +52,23 @@ def exact_cells(cells):
 
 def finite_gain_response(cells, gain, frequency_hz, clock_hz=CLOCK_HZ):
     """H(z) of the differential charge equations with x = -V/A on both
-    summing nodes and q = V - x, A = None for infinite gain.
+    summing nodes and q = V - x, A = None for infinite gain. gain is one A
+    for both integrators or a pair (int1's, int2's).
 
-        (CA (1 + e Ct1/CA) - CA (1 + e) z^-1) V1 = Cin U - Cfb V2
-        ((CB + Cd + e Ct2) - CB (1 + e) z^-1) V2 = C12 z^-1 V1
+        (CA (1 + e1 Ct1/CA) - CA (1 + e1) z^-1) V1 = Cin U - Cfb V2
+        ((CB + Cd + e2 Ct2) - CB (1 + e2) z^-1) V2 = C12 z^-1 V1
 
     with e = 1/A, Ct1 = CA + Cin + Cfb + Cm1 and Ct2 = CB + C12 + Cd + Cm2.
     """
-    e = 0.0 if gain is None else 1.0 / gain
+    first_gain, second_gain = gain if isinstance(gain, tuple) else (gain, gain)
+    e1 = 0.0 if first_gain is None else 1.0 / first_gain
+    e2 = 0.0 if second_gain is None else 1.0 / second_gain
     c = cells
     ct1 = c["ca"] + c["cin"] + c["cfb"] + c["cm1"]
     ct2 = c["cb"] + c["c12"] + c["cd"] + c["cm2"]
     z_inv = cmath.exp(-2j * math.pi * frequency_hz / clock_hz)
-    first = c["ca"] + e * ct1 - c["ca"] * (1 + e) * z_inv
-    second = c["cb"] + c["cd"] + e * ct2 - c["cb"] * (1 + e) * z_inv
+    first = c["ca"] + e1 * ct1 - c["ca"] * (1 + e1) * z_inv
+    second = c["cb"] + c["cd"] + e2 * ct2 - c["cb"] * (1 + e2) * z_inv
     return c["c12"] * c["cin"] * z_inv / (first * second + c["c12"] * c["cfb"] * z_inv)
 
 
