@@ -19,6 +19,10 @@
 
 * int2's ringamps, one a half, with a small input PMOS and their own string
 * and slewing NMOS (see ringamp.spice). refgen's replica xrep2 takes the same.
+* Settled, the slewing PMOS is their main pull-up and the slewing NMOS is
+* off. The second-stage NMOS is in triode at tt, and both second-stage
+* devices at ff_hot, so the settled gain over 0.35 V each side of vcm is
+* 53.8 dB to 55.8 dB at tt and 41.9 dB to 43.8 dB at ff_hot.
 xampp     sump outp slew slewb vdd vss  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 xampn     sumn outn slew slewb vdd vss  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 

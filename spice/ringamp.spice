@@ -49,18 +49,30 @@ xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87 
 * One resistor string from xps to xns. R_B (about 12 kOhm) in the middle sets
 * the holding pair's dead zone. The outer resistors (about 22 kOhm and
 * 9 kOhm by default) put the slewing pair's gates further off at rest, so
-* that pair is off once settled and on while slewing.
+* that pair is on while slewing and carries little once settled. In int1,
+* settled at vcm with the pair enabled, it carries 0.2 uA beside the holding
+* pair's 2.4 uA at tt, but at ff_hot 3.3 uA (NMOS) and 2.4 uA (PMOS) beside
+* 5.7 uA and 6.6 uA.
 *
 * int2 takes lrsp = 8 and lrsn = 20 (about 7 kOhm and 19 kOhm). The shorter
-* PMOS side leaves its slewing PMOS nearer conduction, so a rising output
-* finishes its recovery from the ADC's kick at ss_cold (model THD -62.8 to
-* -70.5 dBc). The longer NMOS side holds its slewing NMOS off at rest at
-* ff_hot, which had +0.11 V of overdrive there.
+* PMOS side keeps its slewing PMOS conducting, so a rising output finishes
+* its recovery from the ADC's kick at ss_cold (model THD -62.8 to
+* -70.5 dBc). That PMOS is then the main pull-up at rest at every corner:
+* 1.9 uA against the holding PMOS's 1.3 uA at tt, 7.3 uA against 2.4 uA at
+* ff_hot. The longer NMOS side holds the slewing NMOS off at rest (0.06 uA
+* at ff_hot, where the default string gave it +0.11 V of overdrive), so the
+* holding NMOS alone pulls down.
 xrsp xps xp  vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsp}
 xrb  xp  xn  vss   sky130_fd_pr__res_high_po   w=0.35 l=12
 xrsn xn  xns vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsn}
 
-* About 56 kOhm each, they hold the second-stage gain between 3 and 6
+* About 56 kOhm each. With both second-stage devices saturated, as at
+* ss_cold, the stage gain to the holding gates is about 4.5. At rest at tt
+* and ff_hot one device is in triode: int1's PMOS (gain 2.2 to 2.9 at tt,
+* 1.6 to 2.3 at ff_hot), and int2's NMOS, whose x1 rests about 0.15 V
+* higher, with its PMOS at the edge at tt and in triode too at ff_hot (1.4
+* to 1.7 at tt, 0.6 to 0.7 at ff_hot). The settled gain over 0.35 V each
+* side of vcm is then 53 to 58 dB (int1) and 42 to 44 dB (int2) at ff_hot.
 xrln xns vss vss   sky130_fd_pr__res_high_po   w=0.35 l=60
 xrlp xps vdd vss   sky130_fd_pr__res_high_po   w=0.35 l=60
 
