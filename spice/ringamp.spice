@@ -68,11 +68,12 @@ xrsn xn  xns vss   sky130_fd_pr__res_high_po   w=0.35 l={lrsn}
 
 * About 56 kOhm each. With both second-stage devices saturated, as at
 * ss_cold, the stage gain to the holding gates is about 4.5. At rest at tt
-* and ff_hot one device is in triode: int1's PMOS (gain 2.2 to 2.9 at tt,
-* 1.6 to 2.3 at ff_hot), and int2's NMOS, whose x1 rests about 0.15 V
-* higher, with its PMOS at the edge at tt and in triode too at ff_hot (1.4
-* to 1.7 at tt, 0.6 to 0.7 at ff_hot). The settled gain over 0.35 V each
-* side of vcm is then 53 to 58 dB (int1) and 42 to 44 dB (int2) at ff_hot.
+* and ff_hot a device is in triode: int1's PMOS (gain 2.2 to 2.9 at tt, 1.6
+* to 2.3 at ff_hot), and int2's NMOS, with its PMOS at the edge at tt and in
+* triode too at ff_hot (1.4 to 1.7 at tt, 0.6 to 0.7 at ff_hot). int2's
+* string drops 0.6 V on its NMOS side, so its second stage rests about
+* 0.3 V lower than int1's. The settled gain over 0.35 V each side of vcm is
+* then 53 to 58 dB (int1) and 42 to 44 dB (int2) at ff_hot.
 xrln xns vss vss   sky130_fd_pr__res_high_po   w=0.35 l=60
 xrlp xps vdd vss   sky130_fd_pr__res_high_po   w=0.35 l=60
 

@@ -77,3 +77,7 @@ terms together read 100.0 uVrms, and int2's kT/C (105.2 uVrms) and int1's
 ringamps (98.2 uVrms) are now the largest terms. Scaling every capacitor of
 int2 by one factor keeps the loop's coefficients and is the next lever for
 margin, at the cost of int1's load and int2's settling.
+
+The estimate now starts at 1 mHz, and from there the goal is missed at
+ff_hot (204.6 uVrms) and met at the other corners (design note "Noise
+estimate from 1 mHz").
