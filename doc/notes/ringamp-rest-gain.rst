@@ -74,10 +74,10 @@ third of the rest current.
 The finite-gain change of the response follows from the loop's charge
 equations with each summing node at -V/A, with int1's and int2's gains
 taken apart. ``python3 model/finite_gain.py
-build/ringamp_*/spec/ringamp/*/run.log`` at the commit that holds this note
-reads the runs above and gives the changes from infinite gain in the table
-below, once with each ringamp's mid-swing gain and once with the lowest of
-its three.
+build/ringamp_CORNER/spec/ringamp/CORNER/run.log`` at eeced69, given the
+run logs of the four runs above, reads their gains and gives the changes
+from infinite gain in the table below, once with each ringamp's mid-swing
+gain and once with the lowest of its three.
 
 ==========  ========  =============  =============  ===========  ============
 Corner      Gains     int1, dB       int2, dB       20 kHz, dB   200 kHz, dB
