@@ -49,10 +49,17 @@ def test_parameters_read_in_any_order(tmp_path):
     assert ringamp_parameters(tmp_path / "a.spice", "xampp") != ringamp_parameters(tmp_path / "c.spice", "xrep1")
 
 
-@pytest.mark.parametrize("instance", ["xamp2", "xamp6", "xamp7"])
+@pytest.mark.parametrize("instance", ["xamp2", "xamp6", "xamp7", "xamp8"])
 def test_block_bench_takes_int2_ringamp(instance):
     own = ringamp_parameters(SPICE / "integrator.spice", "xampp")
     assert ringamp_parameters(ROOT / "benches" / "ringamp.sp", instance) == own
+
+
+@pytest.mark.parametrize("instance", ["xamp1", "xamp3", "xamp4", "xamp5"])
+def test_block_bench_takes_int1_ringamp(instance):
+    own = ringamp_parameters(SPICE / "int1.spice", "xampp")
+    assert ringamp_parameters(ROOT / "benches" / "ringamp.sp", instance) == own
+    assert own != ringamp_parameters(SPICE / "integrator.spice", "xampp")
 
 
 # ----------------------------------------------------------------------------
