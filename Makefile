@@ -9,7 +9,6 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF := signoff
 
 CROSSINGS     := ff_cold,ff_hot_low,sf_cold,fs_cold,ss_cold_low_rc,ff_hot_high_rc
-HOT_CROSSINGS := ff_hot_low,ff_hot_high_rc
 
 DUTY_CORNERS  := ss_cold_duty45 ss_cold_duty55 ss_hot_duty45 ss_hot_duty55
 CM_BENCHES    := function_cm offset_cm
@@ -94,7 +93,7 @@ capacitors:
 # switch on-resistance, each at the locked extremes.
 ringamp tgate clkgen refgen: build
 	for corner in tt ss_cold ss_hot ff_hot; do \
-	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner --out build/$@/$$corner || exit 1; \
 	done
 
 sequencer: build
@@ -113,17 +112,14 @@ sequencer_flow:
 # Sweeps outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
 
-# Each block's shortest bench at the crossings of the ranges. The ringamp
-# bench stalls when cold (design note "Ringamp block bench stalls at
-# ss_cold"), so the whole-filter settling bench stands for it there.
+# Each block's shortest bench at the crossings of the ranges, each bench in
+# its own run folder
 crossings: build layout
 	status=0; \
-	for bench in settling tgate clkgen refgen; do \
+	for bench in settling tgate clkgen refgen ringamp; do \
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) \
 	        --out build/crossings/$$bench || status=1; \
 	done; \
-	$(SIGNOFF) sim sweeps/crossings.toml ringamp --corner $(HOT_CROSSINGS) \
-	    --out build/crossings/ringamp || status=1; \
 	exit $$status
 
 # The function and settling benches with the clock at 45 % and 55 % duty
@@ -180,11 +176,14 @@ datasheet:
 
 test: build layout capacitors model_check balance signoff pending unit
 
-# both configurations run even when the first fails
+# Both configurations run side by side, so that int1's checks take no wall
+# time of their own, and each is judged even when the other fails.
 signoff: build layout
+	$(SIGNOFF) run signoff/int1.toml > build/signoff_int1.log 2>&1 & int1=$$!; \
 	status=0; \
-	$(SIGNOFF) run signoff/int1.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$int1 || status=1; \
+	cat build/signoff_int1.log; \
 	exit $$status
 
 pending:

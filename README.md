@@ -113,7 +113,7 @@ The commands are listed in the table below.
 | `make test` | the CI tests: capacitor rounding, int1's layout, the model's self-check, the P/N balance of int1's extraction, `signoff run` on signoff/int1.toml and signoff/filter.toml, the pending list and the unit tests |
 | `make layout` | draws int1 into build/gds/int1.gds and redraws doc/int1_layout.png |
 | `make balance` | extracts int1 (`signoff extract`) and holds every P/N difference of its couplings and totals to the bound of its class ("Layout of int1", section 4), printing the worst of each class |
-| `make ringamp`, `make tgate`, `make clkgen`, `make refgen` | a block bench at the four locked corners (the ringamp bench stalls at ss_cold, as its design note says) |
+| `make ringamp`, `make tgate`, `make clkgen`, `make refgen` | a block bench at the four locked corners, each corner in its own folder under build/BENCH/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml), outside CI |
 | `make offset100` | the offset bench over 100 mismatch samples at tt, outside CI |
 | `make duty` | the function and settling benches with the clock at 45 % and 55 % duty cycle at ss_cold and ss_hot (sweeps/duty.toml), outside CI |
