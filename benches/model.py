@@ -441,7 +441,7 @@ vhighn    srcn 0 sin(0.9 -{half} 2meg)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop}
+tran 1n {stop} 0 5n
 wrdata high.txt v(srcp) v(srcn) v(heldp) v(heldn) v(xadcp.track)
 .endc
 .end
@@ -491,6 +491,9 @@ def harness_text(folder, netlist):
     return text.replace('"$ROOT/build/sequencer.vvp"', '"./cosim"')
 
 
+# The whole-filter run takes a 5 ns step cap, not 1 ns, which saves about a
+# third of it. At ss_cold its 2 MHz attenuation moved by 0.009 dB (38.892 dB
+# to 38.883 dB), against the agreement row's 1 dB.
 def transistor_attenuation(folder, header, netlist):
     stop = TRANSISTOR_START + (TRANSISTOR_SAMPLES + 2) / CLOCK_HZ
     run_deck(folder, "high", HIGH_DECK.format(header=header, netlist=netlist,
