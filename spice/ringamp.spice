@@ -2,7 +2,7 @@
 * ringamp.spice  self-biased ring amplifier
 * ============================================================================
 
-.subckt ringamp in out on onb vdd vss wn1=8 ln1=1 wp1=32 lp1=2 wn5=1 lrsp=24 lrsn=10
+.subckt ringamp in out on onb vdd vss wn1=8 ln1=1 wp1=32 lp1=2 wn2=1.5 ln2=0.75 wn5=1 lrsp=24 lrsn=10
 
 * Trip-point sigma is 1050 uV at tt. Beside each device is its threshold
 * sigma referred to the input at tt, as benches/ringamp.sp prints it. The
@@ -41,9 +41,15 @@ xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87  
 * ----------------------------------------------------------------------------
 
 * 2.25 times the first cut's area at the same W/L, for matching (398 uV
-* NMOS, 251 uV PMOS behind the first stage's gain of 8.9). Four times added
-* enough x1 capacitance to make the hold loop ring.
-xmn2 xns x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.75 ad=0.435  as=0.435  pd=3.58  ps=3.58
+* NMOS, 251 uV PMOS behind the first stage's gain of 8.9). Four times on
+* both devices, beside the first x1 clamp, added enough x1 capacitance to
+* make the hold loop ring.
+*
+* int1 takes its NMOS at 3/1.5, four times the default area, because its
+* flicker was over half of int1's summing-node noise power from 1 mHz. The
+* noise estimate at ff_hot fell from 204.6 to 195.7 uVrms (198.1 uVrms at
+* 2.25/1.125, too little margin). Its hold and reset loops stay quiet.
+xmn2 xns x1 vss vss sky130_fd_pr__nfet_01v8_lvt w={wn2} l={ln2} ad={0.29*wn2} as={0.29*wn2} pd={2*wn2+0.58} ps={2*wn2+0.58}
 xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * One resistor string from xps to xns. R_B (about 12 kOhm) in the middle sets
