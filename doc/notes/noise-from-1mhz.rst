@@ -33,6 +33,10 @@ The stretch goal is not met again in this change. The levers are the
 flicker of int1's LVT NMOS devices, whose exponent the spectra follow, and
 int2's capacitor scale (design note "Noise stretch goal").
 
+The second-stage NMOS of int1's ringamps, later drawn at four times its
+area, brought the estimate at ff_hot to 195.7 uVrms (design note "int1's
+second-stage NMOS for flicker").
+
 The terms at each corner are given in the table below, in uVrms, each from
 1 mHz and then from 1 Hz, with ``signoff sim signoff/filter.toml noise
 --corner CORNER --out build/noise_CORNER`` at eeced69. Every corner runs at
