@@ -71,7 +71,7 @@ build/stability_CORNER`` at a513fb2).
 
 The reference generator's replica of int1's ringamp still has the default
 second stage, so it no longer carries int1's ringamp exactly. int1's trip
-point in unity feedback is 3.3 mV higher at tt and 3.2 mV to 3.6 mV higher
+point in unity feedback is 3.3 mV higher at tt and 3.1 mV to 3.6 mV higher
 at the other corners than with the default second stage (trip_v of the
-block bench), so int1's summing nodes settle about that far from vtop1
-until the replica takes the same size.
+block bench), so int1's summing nodes can be expected to settle about
+that far from vtop1 until the replica takes the same size.
