@@ -237,6 +237,9 @@ ff_hot   -6.07 mV  -0.020 mV
 tt       -3.37 mV  -0.006 mV
 =======  ========  ===========
 
+These offsets were read with the second-stage nfet at 1.5/0.75 and have not
+been run on the larger device.
+
 The largest couplings between the halves are given in the table below, each
 the sum of the Cw lines of one net pair in the extracted netlist.
 
