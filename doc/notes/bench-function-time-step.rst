@@ -47,8 +47,11 @@ depend on that error, the cap was widened to 5 ns:
 - The model bench's whole-filter run at 2 MHz: its attenuation at ss_cold
   moved from 38.892 dB to 38.883 dB, against the 1 dB agreement row.
 
-The response bench moved by 0.009 dB at ss_cold with a 5 ns cap (gain at
-200 kHz -2.9556 dB against -2.9642 dB, attenuation 38.912 dB against
-38.921 dB, 286 s against 388 s), and keeps its 1 ns cap. The probes of the
+- The response bench: at ss_cold its gain at 200 kHz read -2.9556 dB
+  against -2.9642 dB and its attenuation at 2 MHz 38.912 dB against
+  38.921 dB, a change of 0.009 dB against the 0.43 dB margin of the gain
+  row, in 286 s of CPU against 388 s.
+
+The probes of the
 table ran without signoff's start-up file, which sets ngspice's HSPICE
 compatibility; the full-length runs and the offset samples ran with it.
