@@ -38,8 +38,8 @@ with a 5 ns cap let the outputs run away by 35 mV.
 The error of a wider cap is not a gain error alone. The whole 60 us bench
 at ss_cold with a 5 ns cap took 620 s and read -74.79 dBc of THD and
 0.0540 dB of gain, against -73.34 dBc and 0.0510 dB with the 1 ns cap. The
-function bench therefore keeps its 1 ns cap. Where the figure does not
-depend on that error, the cap was widened to 5 ns:
+function bench therefore keeps its 1 ns cap. The cap was widened to 5 ns
+in three benches whose figures moved by a small part of their margin:
 
 - The offset bench, whose input is at DC: mismatch samples 1 and 2 at tt
   read 0.6555 mV and -0.9164 mV against 0.6554 mV and -0.9173 mV, in about
