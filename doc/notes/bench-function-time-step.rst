@@ -46,12 +46,10 @@ in three benches whose figures moved by a small part of their margin:
   85 s of CPU each against 105 s.
 - The model bench's whole-filter run at 2 MHz: its attenuation at ss_cold
   moved from 38.892 dB to 38.883 dB, against the 1 dB agreement row.
-
 - The response bench: at ss_cold its gain at 200 kHz read -2.9556 dB
   against -2.9642 dB and its attenuation at 2 MHz 38.912 dB against
   38.921 dB, a change of 0.009 dB against the 0.43 dB margin of the gain
   row, in 286 s of CPU against 388 s.
 
-The probes of the
-table ran without signoff's start-up file, which sets ngspice's HSPICE
+The probes of the table ran without signoff's start-up file, which sets ngspice's HSPICE
 compatibility; the full-length runs and the offset samples ran with it.
