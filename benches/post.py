@@ -22,6 +22,7 @@ ADC_SETTLE = 1e-9           # held value read 1 ns after the ADC switch opens
 TOLERANCE = 1e-3            # settling band of the integrator outputs
 SWITCH_GUARD = 1e-9         # a phase's switches begin to open before its line crosses vdd/2
 HOLD_HISTORY = 4            # running phases before a hold that give its windows
+TRACK_PHASES = 10           # integrating phases after ready that give a summing-node level
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "filter.limits.toml"
 INT1_LIMITS = LIMITS.with_name("int1.limits.toml")
 
@@ -192,6 +193,20 @@ def stability(folder):
     return figures
 
 
+def summing_level(table, phase, nodes, start):
+    """Mean of an integrator's two summing nodes where they are settled, one
+    switch guard before each fall of its integrating phase after start."""
+    falls = measure.edge_times(table.time, table[phase], supply_volts() / 2, "fall")
+    instants = falls[falls > start + SWITCH_GUARD] - SWITCH_GUARD
+    if instants.size < TRACK_PHASES:
+        raise measure.MeasureError(f"{instants.size} falls of {phase} after {start:g} s, "
+                                   f"{TRACK_PHASES} needed")
+    if np.any(np.abs(np.diff(instants) - PERIOD) > 0.02 * PERIOD):
+        raise measure.MeasureError(f"the falls of {phase} are not one clock period apart")
+    halves = [measure.sample(table.time, table[node], instants) for node in nodes]
+    return float(np.mean((halves[0] + halves[1]) / 2))
+
+
 def startup(folder):
     table = measure.read_table(folder / "startup.txt")
     vdd = supply_volts()
@@ -217,12 +232,23 @@ def startup(folder):
     # vcm over the whole clock periods from ready to the end of the run,
     # where the plates that switch onto it have reached their steady state
     vcm = measure.average(table.time, table["v(xdut.vcm)"], PERIOD, ready[0])
+
+    # each top-plate reference over the same periods, against its own
+    # integrator's summing nodes at the end of that integrator's phase
+    # (int1 integrates on p2, int2 on p1)
+    tracks = []
+    for reference, phase, integrator in (("vtop1", "p2", "xint1"), ("vtop2", "p1", "xint2")):
+        level = measure.average(table.time, table[f"v(xdut.{reference})"], PERIOD, ready[0])
+        nodes = (f"v(xdut.{integrator}.sump)", f"v(xdut.{integrator}.sumn)")
+        tracks.append(level - summing_level(table, f"v(xdut.{phase})", nodes, ready[0]))
     return {
         "settle_us": (settled_at - ramp_end) * 1e6,
         "ready_cycles": (ready[0] - enable[0]) / PERIOD,
         "dc_out_mv": final * 1e3,
         "cm_out_mv": (float(common[0]) - vdd / 2) * 1e3,
         "vcm_mv": (vcm - vdd / 2) * 1e3,
+        "top1_track_mv": tracks[0] * 1e3,
+        "top2_track_mv": tracks[1] * 1e3,
         "idd_reset_ma": reset_current * 1e3,
     }
 

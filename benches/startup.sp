@@ -16,6 +16,8 @@ vsourcen  srcn 0 pwl(0 0 10u 0.75)
 .include benches/harness.inc
 
 .save v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) i(vsupply) v(xdut.rst) v(xdut.vcm)
+.save v(xdut.vtop1) v(xdut.vtop2) v(xdut.p1) v(xdut.p2)
+.save v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
 
 .control
 set num_threads=1
@@ -23,6 +25,6 @@ set wr_singlescale
 set wr_vecnames
 tran 2n 26u
 let supply_current = -i(vsupply)
-wrdata startup.txt v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) supply_current v(xdut.rst) v(xdut.vcm)
+wrdata startup.txt v(heldp) v(heldn) v(xadcp.track) v(ready) v(en) supply_current v(xdut.rst) v(xdut.vcm) v(xdut.vtop1) v(xdut.vtop2) v(xdut.p1) v(xdut.p2) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
 .endc
 .end

@@ -599,13 +599,29 @@ def test_post_offset_systematic_missing_table_fails(tmp_path):
     assert "no such table" in done.stderr
 
 
-def startup_table(folder, vcm_shift=-5e-3, common=20e-3, with_vcm=True):
+def summing_nodes(time, phase, level, start, stop):
+    """One integrator's summing nodes, 4 mV apart, settling from 40 mV high
+    through its integrating phase (start to stop within each period) to level,
+    and 30 mV low while holding."""
+    integrating = (phase > start) & (phase < stop)
+    settling = level + 40e-3 * np.exp(-(phase - start) / 4e-9)
+    common = np.where(integrating, settling, level - 30e-3)
+    return common + 2e-3, common - 2e-3
+
+
+def startup_table(folder, vcm_shift=-5e-3, common=20e-3, tracks=(1.5e-3, -2.5e-3), with_vcm=True,
+                  without=(), clock_stops=None):
     """A start-up bench's table at 1.8 V: en at 10.5 us, reset released at
     12.1 us, ready at 22 us, a held output of +300 mV with its common mode
     shifted by common, and vcm shifted by vcm_shift from ready on under a
-    large ripple at the clock, after 40 mV the other way before it."""
-    time = np.arange(0, 26e-6, 2e-9)
+    large ripple at the clock, after 40 mV the other way before it. int1
+    integrates on p2 (2 ns to 48 ns of each period) and settles at 0.86 V,
+    int2 on p1 (52 ns to 98 ns) at 0.85 V, and each top-plate reference
+    sits tracks above its own from ready on, under a ripple at the clock.
+    The clock stops at clock_stops. Columns named in without are left out."""
+    time = np.arange(0, 26e-6, 0.5e-9)
     phase = time % PERIOD
+    running = time < clock_stops if clock_stops else np.ones_like(time, dtype=bool)
     track = np.where((phase >= 50e-9) & (phase < 90e-9), 1.8, 0.0)
     steps = {"en": 10.5e-6, "ready": 22e-6}
     names = ["time", "v(heldp)", "v(heldn)", "v(xadcp.track)", "v(ready)", "v(en)",
@@ -617,7 +633,23 @@ def startup_table(folder, vcm_shift=-5e-3, common=20e-3, with_vcm=True):
         vcm = np.where(time >= steps["ready"], 0.9 + vcm_shift, 0.9 - 40e-3)
         names.append("v(xdut.vcm)")
         columns.append(vcm + 20e-3 * np.sin(2 * np.pi * time / PERIOD))
-    write_table(folder / "startup.txt", names, columns)
+
+    ripple = 10e-3 * np.sin(2 * np.pi * time / PERIOD)
+    levels = {"int1": 0.86, "int2": 0.85}
+    for number, (integrator, track_offset) in enumerate(zip(levels, tracks), 1):
+        reference = levels[integrator] + np.where(time >= steps["ready"], track_offset, 40e-3)
+        names.append(f"v(xdut.vtop{number})")
+        columns.append(reference + ripple)
+    names += ["v(xdut.p1)", "v(xdut.p2)"]
+    columns += [np.where(running & (phase > 52e-9) & (phase < 98e-9), 1.8, 0.0),
+                np.where(running & (phase > 2e-9) & (phase < 48e-9), 1.8, 0.0)]
+    for integrator, (start, stop) in (("xint1", (2e-9, 48e-9)), ("xint2", (52e-9, 98e-9))):
+        positive, negative = summing_nodes(time, phase, levels[integrator[1:]], start, stop)
+        names += [f"v(xdut.{integrator}.sump)", f"v(xdut.{integrator}.sumn)"]
+        columns += [positive, negative]
+
+    kept = [index for index, name in enumerate(names) if name not in without]
+    write_table(folder / "startup.txt", [names[index] for index in kept], [columns[index] for index in kept])
     return folder
 
 
@@ -635,3 +667,27 @@ def test_post_startup_without_vcm_fails(tmp_path):
     done = run_post("startup", startup_table(tmp_path, with_vcm=False))
     assert done.returncode != 0
     assert "v(xdut.vcm)" in done.stderr
+
+
+@pytest.mark.parametrize("tracks", [(1.5e-3, -2.5e-3), (-2.0e-3, 0.7e-3)])
+def test_post_startup_top_plate_tracking(tmp_path, tracks):
+    done = run_post("startup", startup_table(tmp_path, tracks=tracks))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["top1_track_mv"] == pytest.approx(tracks[0] * 1e3, abs=0.02)
+    assert found["top2_track_mv"] == pytest.approx(tracks[1] * 1e3, abs=0.02)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.vtop2)", "v(xdut.xint1.sumn)", "v(xdut.p1)"])
+def test_post_startup_without_a_tracking_node_fails(tmp_path, column):
+    done = run_post("startup", startup_table(tmp_path, without=(column,)))
+    assert done.returncode != 0
+    assert column in done.stderr
+    assert done.stdout == ""
+
+
+def test_post_startup_tracking_needs_running_phases(tmp_path):
+    # the clock stops five periods after ready, too few integrating phases
+    done = run_post("startup", startup_table(tmp_path, clock_stops=22.5e-6))
+    assert done.returncode != 0
+    assert "falls of v(xdut.p2)" in done.stderr
