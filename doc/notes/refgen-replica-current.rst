@@ -22,3 +22,7 @@ its switched plates"). ``signoff sim signoff/filter.toml refgen --corner
 tt`` now reads 319 uA, against the same 40 uA budget. The whole filter
 stays inside its 1.5 mA supply row, but the budget of the reference
 generator is no longer met.
+
+The replicas were later cut in current, and the generator draws 112 uA at
+tt within a budget of 120 uA (design note "Top-plate replicas within the
+generator's budget").

@@ -36,3 +36,7 @@ plates", against a budget of 40 uA. The supply row still holds with room.
 Replicas scaled down in width would draw less but no longer share the
 ringamp's narrow-width threshold and mismatch, and the holding NMOS is
 already at the kit's minimum width.
+
+The replicas were later cut to a fifth and a third of the ringamp's input
+current, with sizes chosen for their tracking at the four corners (design
+note "Top-plate replicas within the generator's budget").
