@@ -26,15 +26,15 @@ xccmb2 vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ----------------------------------------------------------------------------
 
 * One copy of each integrator's ringamp at reduced current, in unity
-* feedback with its slewing pair on as while integrating. wn5, lrsp and lrsn
-* are those of int1.spice and integrator.spice. The input pair keeps its
+* feedback with its slewing pair on as while integrating. wn2, ln2, wn5,
+* lrsp and lrsn are those of int1.spice and integrator.spice. The input pair keeps its
 * integrator's W/L divided by ratio, the current ratio of the input stage
 * and clamp, and the stages after x1 run at a quarter of the ringamp's
 * current. int1's replica takes ratio = 5 and int2's ratio = 3 (see the
 * input inverter below), so the generator draws 112 uA at tt against its
 * budget of 120 uA.
 xrep1  vtop1 vtop1 vdd vss vdd vss  replica ratio=5 wn1=4.2 ln1=2.625 wp1=7 lp1=2.1875
-+                                   wn5=1 lrsp=24 lrsn=10
++                                   wn2=3 ln2=1.5 wn5=1 lrsp=24 lrsn=10
 xrep2  vtop2 vtop2 vdd vss vdd vss  replica ratio=3 wn1=6.8 ln1=2.55 wp1=5.3333 lp1=1
 +                                   wn5=2 lrsp=8 lrsn=20
 
@@ -60,7 +60,7 @@ xct2d  vtop2 vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * for its tracking on benches/refgen.sp, whose vtop1_track_mv and
 * vtop2_track_mv must stay within 3 mV at every corner.
 
-.subckt replica in out on onb vdd vss ratio=5 wn1=4.2 ln1=2.625 wp1=7 lp1=2.1875 wn5=1 lrsp=24 lrsn=10
+.subckt replica in out on onb vdd vss ratio=5 wn1=4.2 ln1=2.625 wp1=7 lp1=2.1875 wn2=1.5 ln2=0.75 wn5=1 lrsp=24 lrsn=10
 
 * ----------------------------------------------------------------------------
 * Input inverter
@@ -99,8 +99,8 @@ xmp4  x1   x1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l={2*ratio/3} ad=0.29 
 * current falls by four, and every pole of the loop moves down with the
 * output pole. One device at a quarter of the W/L (0.42/0.84, 0.75/0.75)
 * read 2.5 mV high at ff_hot.
-xmn2a xns  x1   mn2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xmn2b mn2  x1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmn2a xns  x1   mn2  vss  sky130_fd_pr__nfet_01v8_lvt w={wn2/2} l={ln2} ad={0.145*wn2} as={0.145*wn2} pd={wn2+0.58} ps={wn2+0.58}
+xmn2b mn2  x1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wn2/2} l={ln2} ad={0.145*wn2} as={0.145*wn2} pd={wn2+0.58} ps={wn2+0.58}
 xmp2a xps  x1   mp2  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.75 ad=0.435  as=0.435  pd=3.58 ps=3.58
 xmp2b mp2  x1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.75 ad=0.435  as=0.435  pd=3.58 ps=3.58
 

@@ -37,6 +37,11 @@ def subcircuit_body(path, name):
     return ports, defaults, elements
 
 
+def replica_defaults():
+    _, defaults, _ = subcircuit_body(SPICE / "refgen.spice", "replica")
+    return {name: float(value) for name, value in defaults.items()}
+
+
 def full_ringamp(netlist):
     """The parameters of an integrator's own ringamp, defaults filled in."""
     _, defaults, _ = subcircuit_body(SPICE / "ringamp.spice", "ringamp")
@@ -71,6 +76,8 @@ def test_replica_follows_its_integrator(replica, netlist):
              ringamp_parameters(SPICE / "refgen.spice", replica, "replica").items()}
     for name in ("wn5", "lrsp", "lrsn"):
         assert taken[name] == own[name], name
+    for name in ("wn2", "ln2"):
+        assert taken.get(name, replica_defaults()[name]) == own[name], name
     ratio = taken["ratio"]
     assert ratio > 1
     assert taken["wn1"] / taken["ln1"] * ratio == pytest.approx(own["wn1"] / own["ln1"], rel=1e-3)
