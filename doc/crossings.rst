@@ -23,41 +23,59 @@ ss_cold_low_rc      ss       1.62 V  -40 C    low
 ff_hot_high_rc      ff       1.98 V  125 C    high
 ==================  =======  ======  =======  =============
 
-The runs were made on 2026-12-21 on the circuit of commit 96303f4, with
-int1 extracted. The sf_cold settling run was repeated on commit c4e1aa1
-after the settling measure's phase guard was widened (design note "Settling
-measure refused a long phase at sf_cold").
+The runs were made on 2026-12-21 with ``make crossings`` on the circuit of
+commit 70d14f4, with int1 extracted. That circuit has int2's own string and
+slewing NMOS, the reference generator's reduced replicas and int1's larger
+second-stage NMOS. The settling run at ff_hot_high_rc was repeated on commit
+957d9d1, before those last two changes, and read the same 43.6 ns.
 
 2 Results
 =========
 
 The figures are given in the table below. The settling rows and sample_lead
-are locked rows, and the others are design targets.
+are locked rows, the tracking figures stand for the project's vtop1_tracking
+and vtop2_tracking rows on the reference generator alone, and the others are
+design targets.
 
 =================================  =======  ==========  =======  =======  ==============  ==============
 Figure                             ff_cold  ff_hot_low  sf_cold  fs_cold  ss_cold_low_rc  ff_hot_high_rc
 =================================  =======  ==========  =======  =======  ==============  ==============
-settling_int1, ns (40 max)         19.9     16.9        32.8     28.4     30.3            30.4
-settling_int2, ns (40 max)         14.9     24.7        35.8     29.3     32.6            25.3
-int2 error when the ADC holds, mV  -0.002   -0.016      -0.395   0.005    -0.006          -0.010
+settling_int1, ns (40 max)         20.3     23.5        34.4     27.2     29.6            29.2
+settling_int2, ns (40 max)         14.9     19.3        35.5     26.4     32.4            43.6
+int2 after p1, ns                  14.9     19.3        35.5     26.4     32.4            36.3
+int2 after p2, ns                  12.2     10.9        26.9     11.3     23.1            43.6
+int2 error when the ADC holds, mV  -0.000   -0.020      -0.015   -0.003   0.011           1.154
 sample_lead, ns (2 min)            2.87     3.80        4.95     6.57     3.87            5.82
 non-overlap gap, ns (1 to 3)       1.16     1.55        2.15     2.46     1.88            1.95
 bottom-plate lag, ns (0.5 min)     0.55     0.58        0.98     1.02     0.78            0.85
 phase edge, ns (0.5 max)           0.21     0.28        0.38     0.29     0.38            0.23
-tgate worst Ron, Ohm               410      759         1720     846      1890            561
-vtop, V                            0.925    0.835       0.692    0.822    0.739           0.998
-refgen current, uA                 197      119         34       70       37              219
-ringamp int1 settling, ns          not run  18.8        not run  not run  not run         23.2
-ringamp gain at +0.35 V, dB        not run  50.8        not run  not run  not run         54.3
+tgate worst Ron, Ohm               410      759         1717     846      1892            561
+vtop1, V                           0.945    0.858       0.697    0.836    0.745           1.037
+vtop2, V                           0.927    0.857       0.697    0.832    0.744           1.015
+refgen current, uA                 173      112         54       77       68              166
+vtop1 tracking, mV (3 max)         1.47     0.11        -1.17    1.58     0.70            0.82
+vtop2 tracking, mV (3 max)         -3.49    -0.14       -0.65    -3.31    -1.07           -0.24
+ringamp int1 settling, ns          13.6     19.8        29.1     30.1     31.1            23.4
+ringamp int2 settling, ns          20.3     16.4        27.2     19.5     22.4            65.0
+ringamp int2 hold recovery, ns     14.5     14.6        28.3     17.8     17.3            43.5
+ringamp int1 gain at +0.35 V, dB   65.0     50.7        69.7     64.1     67.4            54.2
+ringamp int2 gain, lowest, dB      55.1     46.7        61.0     60.1     59.1            39.9
 =================================  =======  ==========  =======  =======  ==============  ==============
 
-Every locked row that these benches read is met at every crossing, so no
-case needed mending. The ringamp block bench was run only at the two hot
-crossings, because its first operating point fails at cold corners (design
-note "Ringamp block bench stalls at ss_cold"); the whole-filter settling
-bench covers the ringamps in their networks at the cold crossings. The
-ringamp's gain at +0.35 V falls to 50.8 dB at ff_hot_low, under its 60 dB
-design target, while the transistor THD row holds at the locked corners;
-the function bench was not run at the crossings. Temperature and supply
-crossings of the response, noise, offset, stability and startup benches
-were not run.
+Two cases miss at the crossings, and both are listed in the project's
+pending list rather than mended:
+
+- At ff_hot_high_rc, int2 takes 43.6 ns to recover from the ADC sampler's
+  kick in p2 and leaves 1.15 mV when the ADC holds, so settling_int2 fails
+  there. The ringamp bench shows the same case alone: int2's gain falls to
+  39.9 dB to 41.6 dB and its hold recovery to 43.5 ns. At ff_hot, with low
+  resistance and capacitance, int2 recovers in 20.2 ns. The miss predates
+  this circuit's last two changes.
+- At ff_cold and fs_cold, vtop2 sits 3.49 mV and 3.31 mV below int2's
+  summing-node level on the reference generator's bench, against the 3 mV
+  of the tracking rows at the locked corners. The whole filter was not run
+  at the crossings for this figure.
+
+The ringamp bench now finishes at the cold crossings too (design note
+"Ringamp block bench stalls at ss_cold"). The function, response, noise,
+offset, stability and startup benches were not run at the crossings.
