@@ -33,7 +33,7 @@ cktop2 kick vtop2 1p
 * on a false solution with the input at -1.7 kV. The copy of refgen's
 * supply keeps their current out of idd_ua.
 esumsupply sumvdd 0 vdd 0 1
-xsum1  sum1 sumout1 sumvdd 0 sumvdd 0  ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+xsum1  sum1 sumout1 sumvdd 0 sumvdd 0  ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 xsum2  sum2 sumout2 sumvdd 0 sumvdd 0  ringamp wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20
 csumout1 sumout1 0 0.5p
 csumout2 sumout2 0 0.5p

@@ -47,7 +47,7 @@ vadcb   adcb   0 pwl(0 {vdd} 300n {vdd} 300.5n 0 1300n 0 1300.5n {vdd})
 
 vdd1   supply1 0 {vdd}
 rdd1   supply1 vdd1 1
-xamp1  in1 out1 rstb rst vdd1 0 ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+xamp1  in1 out1 rstb rst vdd1 0 ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 xca1   in1 out1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=45
 xrst1  out1 in1 rst rstb supply 0 tgate
 xcin1  in1 drive1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=8
@@ -84,7 +84,7 @@ cwire2 out2 0 0.9p
 
 vdd3   supply3 0 {vdd}
 rdd3   supply3 vdd3 1
-xamp3  in3 out3 off on vdd3 0 ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+xamp3  in3 out3 off on vdd3 0 ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 xca3   in3 out3 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=45
 xrst3  out3 in3 rst rstb supply 0 tgate
 xkick3 in3 kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -99,7 +99,7 @@ cwire3 out3 0 0.1p
 
 vdd4   supply4 0 {vdd}
 rdd4   supply4 vdd4 1
-xamp4  in4 out4 off on vdd4 0 ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+xamp4  in4 out4 off on vdd4 0 ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 xrst4  out4 in4 on off supply 0 tgate
 xkick4 in4 kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -121,7 +121,7 @@ vdd5     supply5 0 {vdd}
 rdd5     supply5 vdd5 1
 eshift5  out5 mid5 sweep 0 1
 voffset5 mid5 in5 0
-xamp5    in5 out5 on off vdd5 0 ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+xamp5    in5 out5 on off vdd5 0 ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 
 vdd8     supply8 0 {vdd}
 rdd8     supply8 vdd8 1

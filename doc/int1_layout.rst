@@ -25,8 +25,8 @@ met2 stubs clear the pfet stubs they would meet, because a stub to the bus
 rises past the pfet row. The input pfet (32/2) is drawn as four 8/2 fingers and the
 slewing switch pfet (16/0.35) as two 8/0.35 fingers, each in one diffusion
 with shared source and drain columns and one gate contact. The
-second-stage nfet is drawn at 3/1.5, int1's own size and four times the
-area of the ringamp's default. The resistor
+second-stage nfet is drawn at 2.25/1.125, int1's own size and 2.25 times
+the area of the ringamp's default. The resistor
 string is drawn as three resistors (24 um, 12 um and 10 um, as in
 ``spice/ringamp.spice``) and the two 60 um loads, each standing below the
 strip with its supply end at the bottom.
@@ -131,7 +131,8 @@ the met3 strip, as capm.2b and capm.11 require.
 4 Results
 =========
 
-The results are given in the table below, on commit a513fb2. The size
+The results are given in the table below, on the circuit of commit ffe337f
+with int1's second-stage nfet at 2.25/1.125. The size
 comes from ``make layout``, DRC and LVS from ``signoff run signoff/int1.toml --only drc,lvs,pex``,
 the wiring from the netlist that ``signoff extract signoff/int1.toml int1``
 writes, and the settling time from ``signoff sim signoff/int1.toml
@@ -140,11 +141,11 @@ int1_settling --corner ss_hot``.
 ==========================  ==============================
 Item                        Result
 ==========================  ==============================
-Size                        237.0 um x 435.5 um, 103196 um2
+Size                        237.0 um x 435.5 um, 103218 um2
 DRC (KLayout and Magic)     no violation
 LVS                         128 devices, circuits match
-Extracted wiring            4778 fF, capacitance only
-Settling at ss_hot          34.9 ns (40 ns row)
+Extracted wiring            4777 fF, capacitance only
+Settling at ss_hot          36.0 ns (40 ns row)
 ==========================  ==============================
 
 The previous layout (commit 75fd6d0), in which every top-plate track ran to
@@ -190,7 +191,7 @@ that settles them out. A coupling across the halves takes the class of its
 two nets, because at zero input each net has its twin's level.
 
 The worst difference in each class is given in the table below
-(``make balance`` on commit a513fb2). The couplings of the top plates and
+(``make balance`` on the same circuit). The couplings of the top plates and
 summing nodes to the switching lines are equal in both halves to the last
 digit of the extraction.
 
@@ -218,9 +219,9 @@ cfbtop    145.7 / 164.2 fF    139.2 / 139.0 fF
 cfbbot    178.5 / 138.2 fF    172.4 / 172.2 fF
 own       124.6 / 78.6 fF     90.4 / 91.2 fF
 cross     133.6 / 86.7 fF     110.9 / 110.1 fF
-x1        15.9 / 16.3 fF      16.5 / 16.5 fF
+x1        15.9 / 16.3 fF      16.3 / 16.3 fF
 xps       12.4 / 12.8 fF      12.8 / 12.8 fF
-xns       12.4 / 13.7 fF      13.6 / 13.6 fF
+xns       12.4 / 13.7 fF      13.5 / 13.5 fF
 ========  ==================  ==================
 
 The ringamps' inner nets agree to 0.01 fF, and xns to xps couples 1.46 fF
@@ -269,16 +270,16 @@ table below (P half, total to all other nets). The N half is the same to
 ============  =======
 Net           Wiring
 ============  =======
-x1            16.5 fF
+x1            16.3 fF
 xp            10.4 fF
 xn            9.6 fF
 xps           12.8 fF
-xns           13.6 fF
+xns           13.5 fF
 sp            6.8 fF
 sn            5.6 fF
 ============  =======
 
-Of the 16.5 fF on x1, 5.5 fF goes to vss, 4.8 fF to the summing node and
+Of the 16.3 fF on x1, 5.3 fF goes to vss, 4.8 fF to the summing node and
 3.4 fF to vdd. The
 resistor string's nets (xp, xn, xns and xps) stay at 9 fF to 14 fF. Their
 lower ends are reached by met2 runs up to 41 um long (xp, from the 24 um

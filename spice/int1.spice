@@ -15,10 +15,10 @@
 * ----------------------------------------------------------------------------
 
 * ringamps, one a half. Input NMOS 16/2 for trip-point matching, and
-* second-stage NMOS 3/1.5 for flicker (noise estimate 195.7 uVrms at ff_hot,
-* 204.6 uVrms with 1.5/0.75).
-xampp     sump outp slew slewb vdd vss  ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
-xampn     sumn outn slew slewb vdd vss  ringamp wn1=16 ln1=2 wn2=3 ln2=1.5
+* second-stage NMOS 2.25/1.125 for flicker (noise estimate 198.1 uVrms at
+* ff_hot, 204.6 uVrms with 1.5/0.75).
+xampp     sump outp slew slewb vdd vss  ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
+xampn     sumn outn slew slewb vdd vss  ringamp wn1=16 ln1=2 wn2=2.25 ln2=1.125
 
 * V1 is read only by C12 during p2, so the slewing pairs rest through p1,
 * the non-overlap gaps and reset. slew = nor(p2b, rst).

@@ -34,7 +34,7 @@ xccmb2 vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * input inverter below), so the generator draws 112 uA at tt against its
 * budget of 120 uA.
 xrep1  vtop1 vtop1 vdd vss vdd vss  replica ratio=5 wn1=4.2 ln1=2.625 wp1=7 lp1=2.1875
-+                                   wn2=3 ln2=1.5 wn5=1 lrsp=24 lrsn=10
++                                   wn2=2.25 ln2=1.125 wn5=1 lrsp=24 lrsn=10
 xrep2  vtop2 vtop2 vdd vss vdd vss  replica ratio=3 wn1=6.8 ln1=2.55 wp1=5.3333 lp1=1
 +                                   wn5=2 lrsp=8 lrsn=20
 

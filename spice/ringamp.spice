@@ -45,11 +45,11 @@ xmp4 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87  
 * both devices, beside the first x1 clamp, added enough x1 capacitance to
 * make the hold loop ring.
 *
-* int1 takes its NMOS at 3/1.5 (193 uV), four times the default area,
-* because its flicker was over half of int1's summing-node noise power from
-* 1 mHz. The noise estimate at ff_hot fell from 204.6 to 195.7 uVrms
-* (198.1 uVrms at 2.25/1.125, too little margin). int1's hold and reset
-* networks still ring at under 0.02 mV at every corner.
+* int1 takes its NMOS at 2.25/1.125, 2.25 times the default area, because
+* its flicker was over half of int1's summing-node noise power from 1 mHz.
+* The noise estimate at ff_hot fell from 204.6 to 198.1 uVrms. At 3/1.5 it
+* read 195.7 uVrms, but the larger x1 load slowed int1 alone to 39.5 ns at
+* ss_cold against the 40 ns row, where 2.25/1.125 reads 31.1 ns.
 xmn2 xns x1 vss vss sky130_fd_pr__nfet_01v8_lvt w={wn2} l={ln2} ad={0.29*wn2} as={0.29*wn2} pd={2*wn2+0.58} ps={2*wn2+0.58}
 xmp2 xps x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.75 ad=0.87   as=0.87   pd=6.58  ps=6.58
 

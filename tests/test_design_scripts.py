@@ -163,7 +163,7 @@ def test_missing_adc_sampler_fails(tmp_path):
 
 
 def test_ringamp_parameters_read_from_netlists():
-    assert noise.ringamp_parameters(ROOT / "spice" / "int1.spice") == "wn1=16 ln1=2 wn2=3 ln2=1.5"
+    assert noise.ringamp_parameters(ROOT / "spice" / "int1.spice") == "wn1=16 ln1=2 wn2=2.25 ln2=1.125"
     assert noise.ringamp_parameters(ROOT / "spice" / "integrator.spice") == "wn1=16 ln1=2 wp1=16 lp1=1 wn5=2 lrsp=8 lrsn=20"
 
 

@@ -13,28 +13,29 @@ all of it flicker. xmn2 alone carried over half of the power, because its gate
 sits behind the first stage's gain of about 9 only.
 
 The ringamp now takes the second-stage NMOS's size as parameters (wn2 and
-ln2, default 1.5/0.75), so int2 and the reference generator's replicas are
-unchanged. int1's xmn2 was first tried at 2.25 times the area at the same
-W/L (2.25/1.125). The estimate read 198.1 uVrms at ff_hot, under the goal
-but with 1.9 uVrms to spare, so it was not kept. Four times the area
-(3/1.5) reads 195.7 uVrms. xmn2 then gives 12.4 uV of the 22.4 uV on the
-summing node, less than half the power and second to the input NMOS. Both
-runs used the command above on the schematic change, and the four-times
-figure was repeated at a513fb2 on the redrawn int1.
+ln2, default 1.5/0.75), so int2 is unchanged, and int1's replica in the
+reference generator takes int1's size. Two sizes at the same W/L were tried
+for int1. At 2.25 times the area (2.25/1.125) the estimate read 198.1 uVrms
+at ff_hot, and at four times (3/1.5) 195.7 uVrms, where xmn2 gives 12.4 uV
+of the 22.4 uV on the summing node.
 
-Four times the area of both second-stage devices had once made the hold
-loop ring through the larger x1 capacitance. With the NMOS alone at four
-times and the present x1 clamp, int1's hold and reset networks ring at
-under 0.02 mV peak to peak at every corner. The block bench's int1
-settling is up to 6.5 ns slower (ss_hot), but int1's own settling row on
-its extraction reads 34.9 ns at ss_hot against 35.2 ns before (``signoff
-sim signoff/int1.toml int1_settling --corner ss_hot --out
-build/int1_settling_ss_hot`` at a513fb2). The larger device also lowers
-xmn2's part of the trip-point sigma at tt from 380 uV to 193 uV, and the
-budget from 848 uV to 777 uV.
+Four times the area was kept first, with int1's hold and reset networks
+ringing at under 0.02 mV at every corner and int1 alone settling in 34.9 ns
+at ss_hot (``signoff sim signoff/int1.toml int1_settling --corner ss_hot``
+at a513fb2). The CI run of ffe337f then showed its cost at ss_cold: int1
+alone settled in 39.5 ns against the 40 ns row (31.4 ns before), and int1
+in the filter in 36.7 ns (29.4 ns before), because the larger gate loads x1
+at the corner where the first stage is slowest. At 2.25 times the area,
+int1 alone settles in 31.1 ns at ss_cold and 36.0 ns at ss_hot, and int1 in
+the filter in 28.8 ns at ss_cold (``signoff sim signoff/int1.toml
+int1_settling`` and ``signoff sim signoff/filter.toml settling`` at each
+corner, on the circuit of the commit that took this size), so int1 now
+takes 2.25/1.125, and the stretch goal holds with 1.9 uVrms to spare. The
+larger device also lowers xmn2's part of the trip-point sigma. At four
+times the area it fell from 380 uV to 193 uV at tt.
 
-The block bench's figures for int1 are given in the table below, before
-and after, with ``signoff sim signoff/filter.toml ringamp --corner CORNER
+The block bench's figures for int1 with the four-times device are given
+in the table below, before and after, with ``signoff sim signoff/filter.toml ringamp --corner CORNER
 --out build/ringamp_CORNER`` on eaf91c0 and a513fb2. The gain is the
 settled gain at vcm.
 
@@ -47,8 +48,8 @@ ss_hot   27.7 / 34.2      0.0118 / 0.0118     0.0001 / 0.0001     62.5 / 62.8
 ff_hot   13.1 / 13.0      0.0148 / 0.0148     0.0008 / 0.0008     57.8 / 57.8
 =======  ===============  ==================  ==================  =============
 
-The noise estimate is given in the table below, in uVrms, from 1 mHz and
-then from 1 Hz, with ``signoff sim signoff/filter.toml noise --corner
+The noise estimate with the four-times device is given in the table
+below, in uVrms, from 1 mHz and then from 1 Hz, with ``signoff sim signoff/filter.toml noise --corner
 CORNER --out build/noise_CORNER``. The figures before are those of
 eeced69 (design note "Noise estimate from 1 mHz") and the figures after
 come from a513fb2. ss_cold runs at 125 C like every other corner and was
@@ -69,9 +70,8 @@ ripple for int1 at ss_cold and 0.165 mV at ff_hot, against the 1 mV row
 (``signoff sim signoff/filter.toml stability --corner CORNER --out
 build/stability_CORNER`` at a513fb2).
 
-The reference generator's replica of int1's ringamp still has the default
-second stage, so it no longer carries int1's ringamp exactly. int1's trip
-point in unity feedback is 3.3 mV higher at tt and 3.1 mV to 3.6 mV higher
-at the other corners than with the default second stage (trip_v of the
-block bench), so int1's summing nodes can be expected to settle about
-that far from vtop1 until the replica takes the same size.
+int1's trip point in unity feedback moved 3.1 mV to 3.6 mV higher with the
+four-times device (trip_v of the block bench), so int1's replica in the
+reference generator takes the same second stage. With it, vtop1 tracks
+int1's summing-node level within 0.6 mV on the reference generator's bench
+at every corner.
