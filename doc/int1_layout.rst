@@ -131,8 +131,7 @@ the met3 strip, as capm.2b and capm.11 require.
 4 Results
 =========
 
-The results are given in the table below, on the circuit of commit ffe337f
-with int1's second-stage nfet at 2.25/1.125. The size
+The results are given in the table below, on commit 2e26b6f. The size
 comes from ``make layout``, DRC and LVS from ``signoff run signoff/int1.toml --only drc,lvs,pex``,
 the wiring from the netlist that ``signoff extract signoff/int1.toml int1``
 writes, and the settling time from ``signoff sim signoff/int1.toml
