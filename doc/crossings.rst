@@ -23,11 +23,11 @@ ss_cold_low_rc      ss       1.62 V  -40 C    low
 ff_hot_high_rc      ff       1.98 V  125 C    high
 ==================  =======  ======  =======  =============
 
-The runs were made on 2026-12-21 with ``make crossings`` on the circuit of
-commit 70d14f4, with int1 extracted. That circuit has int2's own string and
-slewing NMOS, the reference generator's reduced replicas and int1's larger
-second-stage NMOS. The settling run at ff_hot_high_rc was repeated on commit
-957d9d1, before those last two changes, and read the same 43.6 ns.
+The runs were made on 2026-12-21 with ``make crossings`` on commit b9c1901,
+with int1 extracted. That circuit has int2's own string and slewing NMOS,
+the reference generator's reduced replicas and int1's larger second-stage
+NMOS. The settling run at ff_hot_high_rc was repeated on commit 957d9d1,
+before those last two changes, and read the same 43.6 ns.
 
 2 Results
 =========
@@ -40,25 +40,25 @@ design targets.
 =================================  =======  ==========  =======  =======  ==============  ==============
 Figure                             ff_cold  ff_hot_low  sf_cold  fs_cold  ss_cold_low_rc  ff_hot_high_rc
 =================================  =======  ==========  =======  =======  ==============  ==============
-settling_int1, ns (40 max)         20.3     23.5        34.4     27.2     29.6            29.2
-settling_int2, ns (40 max)         14.9     19.3        35.5     26.4     32.4            43.6
-int2 after p1, ns                  14.9     19.3        35.5     26.4     32.4            36.3
-int2 after p2, ns                  12.2     10.9        26.9     11.3     23.1            43.6
-int2 error when the ADC holds, mV  -0.000   -0.020      -0.015   -0.003   0.011           1.154
+settling_int1, ns (40 max)         19.9     22.7        33.3     27.8     28.3            28.9
+settling_int2, ns (40 max)         14.9     19.3        35.5     26.4     32.5            43.6
+int2 after p1, ns                  14.9     19.3        35.5     26.4     32.5            36.3
+int2 after p2, ns                  12.1     10.9        26.8     11.3     23.1            43.6
+int2 error when the ADC holds, mV  -0.024   -0.020      -0.014   -0.004   0.012           1.154
 sample_lead, ns (2 min)            2.87     3.80        4.95     6.57     3.87            5.82
 non-overlap gap, ns (1 to 3)       1.16     1.55        2.15     2.46     1.88            1.95
 bottom-plate lag, ns (0.5 min)     0.55     0.58        0.98     1.02     0.78            0.85
 phase edge, ns (0.5 max)           0.21     0.28        0.38     0.29     0.38            0.23
 tgate worst Ron, Ohm               410      759         1717     846      1892            561
-vtop1, V                           0.945    0.858       0.697    0.836    0.745           1.037
+vtop1, V                           0.944    0.856       0.695    0.834    0.744           1.035
 vtop2, V                           0.927    0.857       0.697    0.832    0.744           1.015
 refgen current, uA                 173      112         54       77       68              166
-vtop1 tracking, mV (3 max)         1.47     0.11        -1.17    1.58     0.70            0.82
+vtop1 tracking, mV (3 max)         1.08     -0.29       -1.43    1.19     0.42            0.33
 vtop2 tracking, mV (3 max)         -3.49    -0.14       -0.65    -3.31    -1.07           -0.24
-ringamp int1 settling, ns          13.6     19.8        29.1     30.1     31.1            23.4
+ringamp int1 settling, ns          12.6     19.3        28.8     27.6     30.1            23.6
 ringamp int2 settling, ns          20.3     16.4        27.2     19.5     22.4            65.0
 ringamp int2 hold recovery, ns     14.5     14.6        28.3     17.8     17.3            43.5
-ringamp int1 gain at +0.35 V, dB   65.0     50.7        69.7     64.1     67.4            54.2
+ringamp int1 gain at +0.35 V, dB   64.9     50.7        69.4     63.9     67.0            54.3
 ringamp int2 gain, lowest, dB      55.1     46.7        61.0     60.1     59.1            39.9
 =================================  =======  ==========  =======  =======  ==============  ==============
 

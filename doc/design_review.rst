@@ -336,7 +336,107 @@ left to the work that draws the reference generator.
        +1.3 at ff_hot, averaged over whole clock periods from ready; +52.5
        mV at ff_hot before, with the first references.
 
-6 Runs
+6 Review of the redesign for flicker and the stretch goals
+==========================================================
+
+The filter as redesigned for flicker noise, a mirrored int1, a reference
+for each integrator and the stretch goals was reviewed by a rerun of its CI
+and by probes of the ringamps at rest, the reference generator, a doctored
+copy of int1's extraction and the noise spectra below 1 Hz. Its findings
+and their fixes are listed below. R28 and R32 to R35 concern the power
+states, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R28
+     - A ringamp has no bias to turn off, and a switch on a block's supply
+       back-feeds it through the input switches' n-wells.
+     - high
+     - Power-down devices in every block before the remaining blocks are
+       drawn.
+     - not built yet
+   * - R29
+     - The balance test passed 2 fF on any pair, while 1.75 fF from cfbtopp
+       to p1 gave +6.2 mV of systematic offset at tt.
+     - medium
+     - Each coupling is held to the bound of its class: 0.2 fF for the top
+       plates and summing nodes against the switching lines and for the
+       other nets of a half against the edges that open the top plates
+       (0.92 mV at ff_hot with Cfb at cap low), summed over both classes,
+       and 2 fF for the rest.
+     - ``make balance`` (in CI): top plate to switching 0.000 fF, opening
+       edge -0.045 fF (0.079 fF summed), quiet 0.990 fF (sump and sumn to
+       vss), totals 1.16 fF. tests/test_balance.py: 0.5 fF planted from
+       cfbtopp to p1 on a copy of the extraction fails, as does each class
+       just past its bound.
+   * - R30
+     - int2's ringamp rests on its slewing PMOS, and its settled gain is
+       41.8 dB to 43.8 dB at ff_hot against the plan's 60 dB.
+     - low
+     - The gain the ringamps have is given with the response error it
+       leaves, and the comments say how each ringamp rests. int2's string
+       was not re-centred.
+     - ringamp block bench at every corner (it now finishes at ss_cold),
+       settled gain over 0.35 V each side: int2 53.8 dB to 55.8 dB at tt,
+       61.9 to 65.0 at ss_cold, 53.6 to 55.6 at ss_hot and 41.9 to 43.8 at
+       ff_hot; int1 62.8 to 66.3, 69.0 to 70.4, 57.4 to 62.7 and 53.1 to
+       57.8. ``model/finite_gain.py`` on those runs: at ff_hot the lowest
+       gains leave -0.052 dB at 20 kHz and -0.217 dB at 200 kHz, and at
+       the other corners -0.030 dB and -0.073 dB at most.
+   * - R31
+     - The noise estimate started at 1 Hz, while flicker keeps rising below
+       it.
+     - low
+     - The estimate starts at 1 mHz, every term is printed from 1 Hz beside
+       it, and the flicker below 1 mHz is given as input drift per decade.
+       int1's second-stage NMOS is drawn at 2.25/1.125 to bring the estimate
+       under the stretch goal again.
+     - noise bench (in CI), from 1 mHz and from 1 Hz: 180.9 / 175.0, 180.9 / 177.1, 180.9 / 177.1, 198.1 / 190.0 at tt, ss_cold, ss_hot and ff_hot uVrms;
+       input drift per decade below 1 mHz 38.14, 30.26, 30.26, 47.50 uVrms. With int1's
+       1.5/0.75 device the estimate read 204.6 uVrms at ff_hot from 1 mHz.
+       tests/test_noise.py (a 1/f-plus-white spectrum from 1 mHz against
+       its closed-form integral, and the drift figure).
+   * - R32
+     - An RC power-on clear releases after a time, not at a supply level.
+     - high
+     - A level-sensing power-on clear with an RC as glitch filter.
+     - not built yet
+   * - R33
+     - The sequencer can wake in states that never recover.
+     - high
+     - Reset and ready decoded from one counter.
+     - not built yet
+   * - R34
+     - A ringamp cannot be turned off by its own gates.
+     - medium
+     - The ringamps and replicas on a switched rail of their own.
+     - not built yet
+   * - R35
+     - idd_off cannot see the co-simulated sequencer.
+     - medium
+     - The gates ahead of the bridge as kit cells, and the logic's leakage
+       and clock power from the kit's Liberty.
+     - not built yet
+   * - R36
+     - The reference generator drew about 0.32 mA at tt against its budget,
+       because each top-plate reference was a whole ringamp.
+     - medium
+     - Each replica is its integrator's ringamp cut in current: the input
+       stage and clamp by 5 (int1) or 3 (int2), everything after x1 to a
+       quarter by halving widths and putting copies in series. Project rows
+       vtop1_tracking and vtop2_tracking (-3 mV to +3 mV at every corner).
+     - refgen bench: 112.2, 55.2, 79.0 and 181.3 uA at tt, ss_cold, ss_hot and ff_hot (319.3
+       uA at tt before); startup bench (in CI), vtop1 and vtop2 less their
+       summing nodes: -0.02 and -0.57; 0.12 and -0.84; -0.11 and 1.57; -0.21 and -0.48 at tt, ss_cold, ss_hot and ff_hot mV.
+
+7 Runs
 ======
 
 The results of sections 2 and 3 were made on 2026-12-20 on the first cut,
@@ -366,5 +466,11 @@ The results of section 5 come from the CI run of commit 460a1e3 (.ci/run
 on a clean clone, ``signoff run`` of signoff/filter.toml and
 signoff/int1.toml) unless the row names another command. The cases of
 ``make duty`` and ``make common_mode`` were run on the circuit of commit
-a0eba0d, which 460a1e3 keeps, and ``make offset100`` on commit 460a1e3. The crossings of the ranges were not
-run again on the present circuit.
+a0eba0d, which 460a1e3 keeps, and ``make offset100`` on commit 460a1e3.
+
+The results of section 6 come from the CI run of commit b9c1901 (.ci/run on
+a clean clone) unless the row names another command. The block benches ran
+one corner at a time with ``signoff sim signoff/filter.toml BENCH --corner
+CORNER`` on the circuit of b9c1901: the reference generator's bench, and
+the ringamp bench for the gains. The crossings of the ranges were run on the
+same circuit with ``make crossings`` (the crossings table).
