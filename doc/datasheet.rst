@@ -42,9 +42,11 @@ capacitor CMFB. The clock generator makes the non-overlapping phases, their
 delayed copies for bottom-plate sampling and the sample output. The
 reference generator supplies the common-mode reference vcm and a top-plate
 reference for each integrator, vtop1 and vtop2. Each top-plate reference is
-a copy of its integrator's ringamp in unity feedback, so each summing node
-settles at the level its top plates sampled and the top plates bring no
-common-mode charge. The sequencer is synthesized logic that starts the clock
+a copy of its integrator's ringamp cut in current (a fifth or a third of
+the input stage's, a quarter after it) in unity feedback, so each summing
+node settles within 2 mV of the level its top plates sampled and the top
+plates bring little common-mode charge. The whole generator draws 112 uA
+at tt. The sequencer is synthesized logic that starts the clock
 generator, holds both integrators in reset and raises ready.
 
 int1 is drawn (see section 8). int2, the clock generator, the reference
@@ -90,7 +92,9 @@ The duty-cycle range is the one that ``make duty`` ran, with every row
 held at 45 % and 55 % at ss_cold and ss_hot (the duty-cycle table). The
 input common-mode range is the one that ``make common_mode`` ran, with the
 function and offset benches at 0.6 V and 1.2 V at ss_cold and ff_hot (the
-common-mode table). Both ran on the circuit of commit 460a1e3.
+common-mode table). Both ran on the circuit of commit 460a1e3, before the
+reference generator's replicas and int1's second-stage NMOS changed, and
+neither was repeated on the present circuit.
 
 The figures of section 6 are given at the four corners below, which hold
 the supply and temperature extremes with the slow and fast devices.
@@ -126,7 +130,7 @@ mode is vdd/2 within 30 mV at every corner (output_cm, section 6.2).
 6.1 Runs
 --------
 
-The figures below come from two runs on commit 460a1e3. The CI run is
+The figures below come from two runs on commit b9c1901. The CI run is
 ``signoff run`` of signoff/filter.toml and signoff/int1.toml, made by
 .ci/run on a clean clone. The offset run is ``make offset100``, the offset
 bench over 100 mismatch samples at tt.
@@ -162,8 +166,8 @@ tt only gives its other figures in parentheses, which are not judged.
      - gain at 200 kHz, sampled output over input, dB
      - -3.5 to -2.5
      - -2.93
-     - -2.96
-     - -2.96
+     - -2.95
+     - -2.95
      - -3.04
      - met
      - extracted int1, CI run, response
@@ -171,7 +175,7 @@ tt only gives its other figures in parentheses, which are not judged.
      - attenuation at 2 MHz, dB
      - 36 min
      - 38.86
-     - 38.92
+     - 38.90
      - 38.88
      - 38.87
      - met
@@ -179,7 +183,7 @@ tt only gives its other figures in parentheses, which are not judged.
    * - function_tt
      - gain at 20 kHz, 1.2 Vpp differential, dB
      - -0.5 to 0.5 at tt
-     - 0.094
+     - 0.095
      -
      -
      -
@@ -188,8 +192,8 @@ tt only gives its other figures in parentheses, which are not judged.
    * - function
      - gain at 20 kHz, 1.2 Vpp differential, dB
      - -0.5 to 0.5
-     - 0.094
-     - 0.051
+     - 0.095
+     - 0.055
      - 0.066
      - 0.099
      - met
@@ -197,61 +201,61 @@ tt only gives its other figures in parentheses, which are not judged.
    * - supply
      - average supply current, clock running, mA
      - 1.5 max at tt
-     - 0.956
-     - (0.366)
-     - (0.665)
-     - (1.701)
+     - 0.750
+     - (0.303)
+     - (0.526)
+     - (1.323)
      - met
      - extracted int1, CI run, function
    * - settling_int1
      - int1 within 1 mV of its settled value after the phase edge, ns
      - 40 max
-     - 25.4
-     - 29.4
-     - 33.4
-     - 19.1
+     - 27.1
+     - 28.8
+     - 34.2
+     - 19.4
      - met
      - extracted int1, CI run, settling
    * - settling_int2
      - int2 within 1 mV of its settled value after either phase edge and before the ADC holds, ns
      - 40 max
-     - 19.1
+     - 18.9
      - 35.9
-     - 25.8
+     - 25.7
      - 20.2
      - met
      - extracted int1, CI run, settling
    * - settling (int1 alone)
      - int1 within 1 mV of its settled value, next stage as load, ns
      - 40 max
-     - 25.1
-     - 31.4
-     - 35.2
-     - 18.6
+     - 26.8
+     - 31.1
+     - 36.0
+     - 19.2
      - met
      - extracted int1, CI run, int1_settling
    * - noise
      - output noise 0 to 5 MHz referred to the input, at 125 C, uVrms (estimate, see 6.3)
      - 300 max
-     - 176.1
-     - 177.9
-     - 177.9
-     - 191.4
+     - 180.9
+     - 180.9
+     - 180.9
+     - 198.1
      - met
      - extracted int1 wiring, CI run, noise
    * - noise_stretch
      - as noise, stretch goal, uVrms (estimate, see 6.3)
      - 200 max
-     - 176.1
-     - 177.9
-     - 177.9
-     - 191.4
+     - 180.9
+     - 180.9
+     - 180.9
+     - 198.1
      - met
      - extracted int1 wiring, CI run, noise
    * - offset
      - output differential offset, sigma of 24 samples at tt, mV
      - 5 max at tt
-     - 3.58
+     - 3.02
      -
      -
      -
@@ -260,7 +264,7 @@ tt only gives its other figures in parentheses, which are not judged.
    * - (not a row)
      - output differential offset, sigma of 100 samples at tt, with its 95 % interval and the mean, mV
      -
-     - 3.61 (3.17 to 4.20), mean -0.02
+     - 3.18 (2.79 to 3.69), mean 0.05
      -
      -
      -
@@ -269,17 +273,17 @@ tt only gives its other figures in parentheses, which are not judged.
    * - offset_systematic
      - output differential offset with no mismatch, inputs shorted at 0.9 V, mV
      - -1 to 1
-     - -0.00005
-     - -0.00003
-     - 0.00016
-     - -0.00018
+     - 0.00057
+     - 0.00097
+     - 0.00052
+     - 0.00075
      - met
      - extracted int1, CI run, offset_systematic
    * - stability_int1p
      - peak-to-peak ripple of int1's P ringamp held active after slewing, mV
      - 1 max
      - 0.018
-     - 0.011
+     - 0.012
      - 0.129
      - 0.165
      - met
@@ -288,7 +292,7 @@ tt only gives its other figures in parentheses, which are not judged.
      - the same, int1's N ringamp, mV
      - 1 max
      - 0.018
-     - 0.011
+     - 0.012
      - 0.129
      - 0.165
      - met
@@ -324,7 +328,7 @@ tt only gives its other figures in parentheses, which are not judged.
      - settled output for +300 mV differential DC input, mV
      - 280 to 320
      - 303.4
-     - 301.7
+     - 301.8
      - 302.4
      - 303.6
      - met
@@ -332,10 +336,28 @@ tt only gives its other figures in parentheses, which are not judged.
    * - output_cm
      - settled output common mode less vdd/2, mV
      - -30 to 30
-     - -4.0
-     - -8.8
-     - -3.4
-     - 6.0
+     - -3.7
+     - -8.9
+     - -5.7
+     - 7.7
+     - met
+     - extracted int1, CI run, startup
+   * - vtop1_tracking
+     - vtop1 less int1's settled summing nodes in the running filter, mV
+     - -3 to 3
+     - -0.02
+     - 0.12
+     - -0.11
+     - -0.21
+     - met
+     - extracted int1, CI run, startup
+   * - vtop2_tracking
+     - vtop2 less int2's settled summing nodes in the running filter, mV
+     - -3 to 3
+     - -0.57
+     - -0.84
+     - 1.57
+     - -0.48
      - met
      - extracted int1, CI run, startup
    * - output_sign_ac
@@ -350,10 +372,10 @@ tt only gives its other figures in parentheses, which are not judged.
    * - thd_transistors
      - THD at 20 kHz, 1.2 Vpp differential, harmonics 2 to 5, dBc
      - -60 max
-     - -70.4
-     - -73.3
-     - -71.4
-     - -76.4
+     - -70.5
+     - -73.8
+     - -71.6
+     - -76.5
      - met
      - extracted int1, CI run, function
    * - sample_lead
@@ -368,28 +390,28 @@ tt only gives its other figures in parentheses, which are not judged.
    * - thd
      - THD at 20 kHz, 1.2 Vpp differential, on the model, dBc
      - -60 max
-     - -70.8
-     - -71.7
-     - -73.8
-     - -80.9
+     - -70.9
+     - -71.3
+     - -74.0
+     - -81.0
      - met
      - model, CI run, model
    * - thd_stretch
      - as thd, stretch goal, dBc
      - -70 max
-     - -70.8
-     - -71.7
-     - -73.8
-     - -80.9
+     - -70.9
+     - -71.3
+     - -74.0
+     - -81.0
      - met
      - model, CI run, model
    * - model_agreement
      - model against transistors on the 2 MHz attenuation, dB
      - 1 max
-     - 0.081
-     - 0.070
-     - 0.077
-     - 0.117
+     - 0.079
+     - 0.092
+     - 0.091
+     - 0.097
      - met
      - model and extracted int1, CI run, model
    * - sequencer_bench
@@ -461,41 +483,52 @@ runs in Icarus, and the flow times the routed sequencer at its own slow and fast
 Liberty corners, so its slacks stand in the tt column.
 
 Every row is met at every corner it is judged at, and both stretch goals
-are met: noise_stretch by 8.6 uVrms at ff_hot and thd_stretch by 0.84 dB at
-tt. The transistor THD of the function bench is -70.4 dBc or lower at
-every corner too.
+are met: noise_stretch by 1.9 uVrms at ff_hot, with the estimate taken from
+1 mHz, and thd_stretch by 0.9 dB at tt. The transistor THD of the function
+bench is -70.5 dBc or lower at every corner too.
 
 6.3 Noise estimate
 ------------------
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate
 and not a simulation of the running filter. It adds 2kT/C of every switched
-capacitor to each ringamp's noise spectrum, taken by .noise from 1 Hz to
+capacitor to each ringamp's noise spectrum, taken by .noise from 1 mHz to
 10 GHz on its summing node at its settled operating point, in the network
-of its own sampling instant. Noise below 1 Hz is left out. Each spectrum is
-shaped by its node's transfer to the output from the loop's charge
-equations and folded at the 10 MHz clock, and the whole is referred to the
-input over 0 to 5 MHz. The same estimate from 1 Hz to 20 kHz, where the
-monitor reads, is given as noise_20k_uvrms. The terms at tt and ff_hot, both
-at 125 C, are listed below, with the part of each ringamp term from
-summing-node frequencies below 1 MHz (flicker) in parentheses.
+of its own sampling instant. 1 mHz is about 17 minutes of observation.
+Each spectrum is shaped by its node's transfer to the output from the
+loop's charge equations and folded at the 10 MHz clock, and the whole is
+referred to the input over 0 to 5 MHz. The same estimate up to 20 kHz,
+where the monitor reads, is given as noise_20k_uvrms. The terms at tt and
+ff_hot, both at 125 C, are listed below from 1 mHz and, after the slash,
+from 1 Hz, with the part of each ringamp term from summing-node
+frequencies below 1 MHz (flicker) in parentheses.
 
-=================================================  ===============  ===============
-Term, uVrms                                        tt               ff_hot
-=================================================  ===============  ===============
-kT/C of int1                                       70.1             75.2
-kT/C of int2                                       98.1             105.2
-int1's ringamps, sampled by C12                    85.7 (59.5)      99.4 (63.8)
-int2's ringamps and int2 holding for the ADC       95.6 (35.7)      100.0 (37.2)
-Total, 0 to 5 MHz                                  176.1            191.4
-1 Hz to 20 kHz (noise_20k_uvrms)                   55.3             61.3
-=================================================  ===============  ===============
+=================================================  ===========================  ===========================
+Term, uVrms                                        tt                           ff_hot
+=================================================  ===========================  ===========================
+kT/C of int1                                       70.1                         75.2
+kT/C of int2                                       98.1                         105.2
+int1's ringamps, sampled by C12                    95.1 (72.2) / 83.4 (55.9)    111.8 (80.8) / 96.9 (58.4)
+int2's ringamps and int2 holding for the ADC       95.6 (35.7) / 95.6 (35.7)    100.0 (37.2) / 100.0 (37.2)
+Total, 0 to 5 MHz                                  180.9 / 175.0                198.1 / 190.0
+Up to 20 kHz (noise_20k_uvrms)                     69.0 / 51.7                  79.1 / 56.1
+=================================================  ===========================  ===========================
 
 int2's two ringamp terms are taken together, because the ADC's sample of
 int2 holding takes back the summing-node noise that int2 settled with, so
 int2's flicker cancels near DC. Below 20 kHz the estimate is set by int1's
 ringamps, whose flicker noise reaches the output with the DC gain of
 int1's offset, (Cin + Cfb + Ccmfb)/Cfb, about 2.5 for each half.
+
+Flicker noise below 1 mHz appears as slow offset drift. Its spectra fall as
+f^-1.17 to f^-1.19 below 1 Hz, and each decade below 1 mHz adds the input
+drift in the table below, in uVrms, a little more in each further decade.
+
+=================================================  ======  =======  ======  ======
+Figure                                             tt      ss_cold  ss_hot  ff_hot
+=================================================  ======  =======  ======  ======
+input drift per decade below 1 mHz, uVrms          38.1    30.3     30.3    47.5
+=================================================  ======  =======  ======  ======
 
 6.4 Other figures
 -----------------
@@ -507,10 +540,10 @@ from the CI run.
 Figure                                             tt      ss_cold  ss_hot  ff_hot  Bench
 =================================================  ======  =======  ======  ======  ==========
 phase at 20 kHz, degrees                           -8.52   -8.50    -8.52   -8.63   function
-int2 error when the ADC holds, mV                  0.000   -0.023   -0.017  -0.030  settling
+int2 error when the ADC holds, mV                  -0.001  -0.024   -0.019  -0.030  settling
 en to ready, clock cycles                          115     115      115     115     startup
-supply current in reset, mA                        0.93    0.34     0.64    1.67    startup
-vcm less vdd/2, mV                                 -2.2    -6.3     -3.2    1.3     startup
+supply current in reset, mA                        0.73    0.28     0.50    1.29    startup
+vcm less vdd/2, mV                                 -2.3    -6.8     -3.4    1.4     startup
 =================================================  ======  =======  ======  ======  ==========
 
 7 Typical characteristics
@@ -542,10 +575,9 @@ the 40 ns limit.
 
 .. image:: datasheet_settling.png
 
-The output offset over the 24 mismatch samples of the offset row at tt is
-shown below, against a normal curve of the 5 mV sigma limit. The 100-sample
-run of section 6.2 is not drawn in it, because it finished after the plots
-were drawn.
+The output offset over the 24 mismatch samples of the offset row and the
+100 samples of the offset run at tt is shown below, against a normal curve
+of the 5 mV sigma limit.
 
 .. image:: datasheet_offset.png
 
@@ -554,10 +586,10 @@ were drawn.
 
 int1 is drawn as one half placed twice, mirrored about the centre line,
 with its capacitor array above the ringamps and switches. It measures
-237.0 um by 435.5 um (103,196 um2), and is checked by DRC and LVS and
+237.0 um by 435.5 um (103,218 um2), and is checked by DRC and LVS and
 extracted in signoff/int1.toml. Every coupling of its extraction agrees
 with its mirror image in the other half within the bound of its class
-(``make balance``, in CI). On commit ffdb86a the couplings of the top
+(``make balance``, in CI). On commit b9c1901 the couplings of the top
 plates and summing nodes to the switching lines are equal in both halves,
 and the worst pair, the summing nodes, differs by 1.16 fF in total. The
 plot below is drawn by ``make layout``.
