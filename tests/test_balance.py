@@ -198,26 +198,23 @@ def test_planted_top_plate_to_phase_line_fails(tmp_path, base):
     assert "top plate to switching couplings differ by more than 0.2 fF" in done.stderr
 
 
-@pytest.mark.parametrize("first, second", [("cfbtopp", "p1"), ("sumn", "p2d"), ("topp", "rst"),
-                                           ("cintopn", "xampn_sp")])
+# Both switching classes take 0.2 fF, so the same plants just inside and just
+# outside it serve each.
+SWITCHING_PLANTS = [("top plate to switching", pair) for pair in
+                    [("cfbtopp", "p1"), ("sumn", "p2d"), ("topp", "rst"), ("cintopn", "xampn_sp")]]
+SWITCHING_PLANTS += [("opening edge", pair) for pair in
+                     [("outp", "p2"), ("cinbotn", "p1b"), ("vinp", "p1"), ("xampn_xps", "slew"),
+                      ("ownp", "xampp_sn")]]
+
+
+@pytest.mark.parametrize("kind, pair", SWITCHING_PLANTS)
 @pytest.mark.parametrize("farad, passes", [(0.19e-15, True), (0.21e-15, False)])
-def test_switched_bound(tmp_path, balanced, first, second, farad, passes):
-    path = planted(tmp_path, balanced, f"Cplant {first} {second} {farad}")
+def test_switching_bounds(tmp_path, balanced, kind, pair, farad, passes):
+    path = planted(tmp_path, balanced, f"Cplant {pair[0]} {pair[1]} {farad}")
     done = run_balance(path)
     assert (done.returncode == 0) == passes, done.stdout + done.stderr
     if not passes:
-        assert "1 top plate to switching couplings differ by more than 0.2 fF" in done.stderr
-
-
-@pytest.mark.parametrize("first, second", [("outp", "p2"), ("cinbotn", "p1b"), ("vinp", "p1"),
-                                           ("xampn_xps", "slew"), ("ownp", "xampp_sn")])
-@pytest.mark.parametrize("farad, passes", [(0.19e-15, True), (0.21e-15, False)])
-def test_edge_bound(tmp_path, balanced, first, second, farad, passes):
-    path = planted(tmp_path, balanced, f"Cplant {first} {second} {farad}")
-    done = run_balance(path)
-    assert (done.returncode == 0) == passes, done.stdout + done.stderr
-    if not passes:
-        assert "1 opening edge couplings differ by more than 0.2 fF" in done.stderr
+        assert f"1 {kind} couplings differ by more than 0.2 fF" in done.stderr
 
 
 @pytest.mark.parametrize("first, second", [("sump", "vcm"), ("cinbotp", "p2d"), ("outn", "rst"),
