@@ -57,36 +57,84 @@ generator and the sequencer are schematics with estimated wire loads.
 
 The pins of the top cell ``filter`` are listed below.
 
-============  =========  ===================================================================
+============  =========  ========================================================================================
 Pin           Direction  Description
-============  =========  ===================================================================
+============  =========  ========================================================================================
 vinp, vinn    input      differential input, common mode 0.6 V to 1.2 V, from a 2 kOhm source
 voutp, voutn  output     differential output, held through p2, 1.2 Vpp differential full scale
 clk           input      10 MHz clock, 45 % to 55 % duty cycle
-en            input      asynchronous enable, low resets the filter
+en            input      asynchronous enable, low resets the filter, low while vdd ramps and after any supply dip
 ready         output     high once the output has settled after enable (115 clock cycles after en)
 sample        output     high during p2, when the ADC may sample, falls at least 2 ns ahead of p2
 vdd, vss      supply     1.62 V to 1.98 V
-============  =========  ===================================================================
+============  =========  ========================================================================================
 
 4 Operating conditions
 ======================
 
 The filter is specified under the conditions below.
 
-=====================================  =====  ====  =====  =====
-Parameter                              Min    Typ   Max    Unit
-=====================================  =====  ====  =====  =====
-Supply voltage vdd                     1.62   1.8   1.98   V
-Temperature                            -40    27    125    C
-Clock frequency                               10           MHz
-Clock duty cycle                       45     50    55     %
-Input common mode                      0.6          1.2    V
-Source resistance, each input                 2            kOhm
-Differential full scale, in and out           1.2          Vpp
-ADC sampling capacitance, each output         2            pF
-ADC switch opening after sample falls               1      ns
-=====================================  =====  ====  =====  =====
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Clock duty cycle
+     - 45
+     - 50
+     - 55
+     - %
+   * - Input common mode
+     - 0.6
+     -
+     - 1.2
+     - V
+   * - Source resistance, each input
+     -
+     - 2
+     -
+     - kOhm
+   * - Differential full scale, in and out
+     -
+     - 1.2
+     -
+     - Vpp
+   * - ADC sampling capacitance, each output
+     -
+     - 2
+     -
+     - pF
+   * - ADC switch opening after sample falls
+     -
+     -
+     - 1
+     - ns
+   * - ADC input, each output: 2 pF, discharged to vdd/2 while clk is
+       high, tracking through a transmission gate like the filter's own
+       (LVT NMOS 5/0.5, PMOS 12/0.35)
+     -
+     -
+     -
+     -
 
 The duty-cycle range is the one that ``make duty`` ran, with every row
 held at 45 % and 55 % at ss_cold and ss_hot (the duty-cycle table). The
@@ -114,9 +162,13 @@ ff_hot   ff       1.98 V  125 C   low
 While en is low, the clock generator is stopped and both integrators are
 held in reset. The sequencer synchronises the rising edge of en to clk,
 starts the clock generator, releases the integrators after 16 clock cycles
-of reset and raises ready 96 cycles later, 115 clock cycles after en in all.
-The output is valid from ready onward. en may fall at any time and resets
-the filter at once.
+of reset and raises ready 96 cycles later, 115 clock cycles after en in
+all. The output is valid from ready onward. en may fall at any time and
+resets the filter at once. en must be low while the supply ramps and until
+vdd is within 1.62 V to 1.98 V, and again after a supply dip. With en high
+through power-up the sequencer starts in an undefined state, and it can
+hold both integrators in reset with ready high, or raise ready over
+integrators that were never reset, until en is toggled.
 
 Each clock period the output is updated in p1 and held through p2. sample
 is high during p2. The ADC tracks the output while sample is high and must
@@ -484,8 +536,12 @@ Liberty corners, so its slacks stand in the tt column.
 
 Every row is met at every corner it is judged at, and both stretch goals
 are met: noise_stretch by 1.9 uVrms at ff_hot, with the estimate taken from
-1 mHz, and thd_stretch by 0.9 dB at tt. The transistor THD of the function
-bench is -70.5 dBc or lower at every corner too.
+1 mHz, and thd_stretch by 0.9 dB at tt. With the ADC input of section 4 and
+a 50 % clock, the transistor THD of the function bench is -70.5 dBc or
+lower at every corner too. The THD rows on the model and on transistors,
+int2's settling and int2's error when the ADC holds are taken with this ADC
+input. A stiffer ADC switch kicks int2 harder, and the transistor THD at
+ss_cold then fails the -70.5 dBc of this statement.
 
 6.3 Noise estimate
 ------------------

@@ -436,7 +436,30 @@ states, which are not built yet.
        uA at tt before); startup bench (in CI), vtop1 and vtop2 less their
        summing nodes: -0.02 and -0.57; 0.12 and -0.84; -0.11 and 1.57; -0.21 and -0.48 at tt, ss_cold, ss_hot and ff_hot mV.
 
-7 Runs
+7 Review of the datasheet
+=========================
+
+The datasheet was read against the ADC input, the power-up and the
+netlists that a user brings. The finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R37
+     - The datasheet named neither the ADC input behind its THD and int2
+       figures nor en low through power-up, and the sequencer netlist's
+       $ROOT path fails outside sign-off.
+     - medium
+     - Stated in the datasheet and the README.
+     - documents only, not run
+
+8 Runs
 ======
 
 The results of sections 2 and 3 were made on 2026-12-20 on the first cut,
