@@ -118,7 +118,9 @@ The filter is specified under the conditions below.
      - 1.2
      -
      - Vpp
-   * - ADC sampling capacitance, each output
+   * - ADC input, each output: capacitance, discharged to vdd/2 while clk
+       is high, tracking through a transmission gate like the filter's own
+       (LVT NMOS 5/0.5, PMOS 12/0.35)
      -
      - 2
      -
@@ -128,13 +130,6 @@ The filter is specified under the conditions below.
      -
      - 1
      - ns
-   * - ADC input, each output: 2 pF, discharged to vdd/2 while clk is
-       high, tracking through a transmission gate like the filter's own
-       (LVT NMOS 5/0.5, PMOS 12/0.35)
-     -
-     -
-     -
-     -
 
 The duty-cycle range is the one that ``make duty`` ran, with every row
 held at 45 % and 55 % at ss_cold and ss_hot (the duty-cycle table). The

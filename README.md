@@ -14,7 +14,7 @@ This IP is a second-order switched-capacitor Butterworth low-pass filter on SKY1
 
 ## 1 Results
 
-int1 is drawn (layout/int1.py) as two mirrored halves and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. The figures below come from the CI run of commit b9c1901 (`signoff run` of signoff/filter.toml and signoff/int1.toml, run by .ci/run on a clean clone), and the offset over 100 samples from `make offset100` on the same commit. `make test` runs the same benches. The figures are taken with the ADC input of the datasheet, section 4 (Operating conditions), on each output of every bench that loads the outputs. The rows thd_transistors, output_sign_dc, output_sign_ac, sample_lead, offset_systematic, output_cm, vtop1_tracking and vtop2_tracking are the project's own, and the others are the specification's.
+int1 is drawn (layout/int1.py) as two mirrored halves and signed off on its own in signoff/int1.toml, and every whole-filter bench simulates its capacitance-only extraction. int2, the clock generator, the reference generator and the sequencer stay schematic with estimated wire loads, and int2's loads are scaled from int1's extraction. The figures below come from the CI run of commit b9c1901 (`signoff run` of signoff/filter.toml and signoff/int1.toml, run by .ci/run on a clean clone), and the offset over 100 samples from `make offset100` on the same commit. `make test` runs the same benches. The figures are taken with the ADC input of the datasheet, section 4 (Operating conditions), on each output. The rows thd_transistors, output_sign_dc, output_sign_ac, sample_lead, offset_systematic, output_cm, vtop1_tracking and vtop2_tracking are the project's own, and the others are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | From |
 |---|---|---|---|---|---|---|---|---|
